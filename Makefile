@@ -1,0 +1,118 @@
+# busbar-bitcells: views, sign-off and tests
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc --tcl 'set undo_type memory'
+JOBS ?= 2
+BUILD := build
+
+.PHONY: all views layouts schematics benches lefs signoff schematic-gate test tests characterise update-lef clean
+
+all: views signoff
+
+views: layouts schematics benches lefs
+
+# ---- schematics and benches
+
+# A test may point these at its own copy of the parameters and its own build folder
+BITCELL_PARAMS ?= cells/bitcell_dvt/params.tcl
+BENCHES := butterfly
+CELL_SOURCES := $(wildcard cells/*/*.sch cells/*/*.sym)
+BITCELL_SUBCKT := ^\.subckt bitcell_dvt BL BLB WL VDD VSS Q QB$$
+
+schematics: $(BUILD)/schematic/bitcell_dvt.spice $(BUILD)/schematic/bitcell_strap.spice
+
+benches: $(foreach bench,$(BENCHES),$(BUILD)/benches/$(bench).spice $(BUILD)/benches/$(bench)_full.spice)
+
+characterise: $(foreach bench,$(BENCHES),$(BUILD)/benches/$(bench)_full.spice)
+
+# xschem exits 1 where HOME has no .xschem, and exits 0 with '?' in the netlist where a
+# tcleval() attribute fails, so the netlist is checked before it replaces the old one.
+# Arguments: Tcl run before the rc file, a pattern the netlist must hold.
+NETLIST = echo "netlist $@" && mkdir -p "$$HOME/.xschem" $(@D) && \
+	{ $(XSCHEM) --preinit '$(1)' -o $(abspath $(@D)) -N $(@F).tmp $< >$@.log 2>&1 \
+	  && ! grep -n '?' $@.tmp && grep -q '$(2)' $@.tmp \
+	  || { echo "netlist of $< failed or lacks '$(2)'"; cat $@.log; rm -f $@.tmp; exit 1; }; } \
+	&& mv $@.tmp $@ && rm -f $@.log
+
+$(BUILD)/schematic/bitcell_dvt.spice: cells/bitcell_dvt/bitcell_dvt.sch cells/bitcell_dvt/bitcell_dvt.sym $(BITCELL_PARAMS)
+	@$(call NETLIST,set top_is_subckt 1; source $(BITCELL_PARAMS),$(BITCELL_SUBCKT))
+
+$(BUILD)/schematic/bitcell_strap.spice: cells/bitcell_strap/bitcell_strap.sch cells/bitcell_strap/bitcell_strap.sym
+	@$(call NETLIST,set top_is_subckt 1,^\.subckt bitcell_strap VDD VSS$$)
+
+# CI form and full form of each bench; bench_form picks the steps inside the schematic
+$(BUILD)/benches/%_full.spice: benches/%.sch $(CELL_SOURCES) $(BITCELL_PARAMS)
+	@$(call NETLIST,source $(BITCELL_PARAMS); set bench_form full,$(BITCELL_SUBCKT))
+
+$(BUILD)/benches/%.spice: benches/%.sch $(CELL_SOURCES) $(BITCELL_PARAMS)
+	@$(call NETLIST,source $(BITCELL_PARAMS); set bench_form ci,$(BITCELL_SUBCKT))
+
+# ---- layouts and LEF
+
+PRIMITIVES := $(wildcard lib/primitives/*.tcl)
+RUN_MAGIC = mkdir -p $(BUILD)/logs && $(3) SCRIPT=$(1) $(MAGIC) tools/batch.tcl </dev/null >$(BUILD)/logs/$(2).log 2>&1 || { tail -20 $(BUILD)/logs/$(2).log; exit 1; }
+ROW_CELLS := bitcell_dvt bitcell_strap
+
+layouts: $(foreach cell,$(ROW_CELLS),$(BUILD)/gds/$(cell).gds)
+
+$(BUILD)/gds/bitcell_dvt.gds $(BUILD)/mag/bitcell_dvt_frame.tcl: cells/bitcell_dvt/layout.tcl cells/bitcell_dvt/params.tcl $(PRIMITIVES)
+	$(call RUN_MAGIC,cells/bitcell_dvt/layout.tcl,layout_bitcell_dvt)
+
+$(BUILD)/gds/bitcell_strap.gds: cells/bitcell_strap/layout.tcl $(BUILD)/mag/bitcell_dvt_frame.tcl $(PRIMITIVES)
+	$(call RUN_MAGIC,cells/bitcell_strap/layout.tcl,layout_bitcell_strap)
+
+lefs: $(foreach cell,$(ROW_CELLS),$(BUILD)/lef/$(cell).lef) $(BUILD)/lef/site.lef
+
+$(BUILD)/lef/bitcell_dvt.lef: $(BUILD)/gds/bitcell_dvt.gds tools/lef.tcl
+	$(call RUN_MAGIC,tools/lef.tcl,lef_bitcell_dvt,CELL=bitcell_dvt CLASS=CORE SITE=bitcell_site)
+
+$(BUILD)/lef/bitcell_strap.lef: $(BUILD)/gds/bitcell_strap.gds tools/lef.tcl
+	$(call RUN_MAGIC,tools/lef.tcl,lef_bitcell_strap,CELL=bitcell_strap CLASS="CORE WELLTAP" SITE=bitcell_site)
+
+$(BUILD)/lef/site.lef: $(BUILD)/mag/bitcell_dvt_frame.tcl tools/site.tcl
+	tclsh tools/site.tcl $< $@
+
+# Copies the built LEF views over the committed ones, after a change that moves them
+update-lef: lefs
+	cp $(BUILD)/lef/*.lef lef/
+
+# ---- sign-off
+
+SIGNOFF_CONFIGS := bitcell
+SCHEMATIC_BENCHES := butterfly
+TIMED = start=$$(date +%s); $(1); code=$$?; echo "$(2): $$(( $$(date +%s) - start )) s, exit $$code" | tee -a $(BUILD)/tests/wall_times.log; [ $$code -eq 0 ]
+
+signoff: views
+	@mkdir -p $(BUILD)/tests
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	    $(call TIMED,signoff run signoff/$$config.toml -j $(JOBS),signoff run $$config) || status=1; \
+	done; exit $$status
+
+# Figures before extraction, gated against signoff/pending (signoff sim reads no pending list)
+schematic-gate: views
+	@mkdir -p $(BUILD)/tests
+	@rm -f spec/table.md; $(call TIMED,signoff sim signoff/bitcell.toml $(SCHEMATIC_BENCHES) --schematic --samples 0 -j $(JOBS) --out $(BUILD)/signoff/bitcell_schematic,signoff sim bitcell --schematic) ; \
+	tclsh tools/schematic_gate.tcl bitcell spec/table.md signoff/pending
+
+# ---- tests
+
+tests: views
+	@mkdir -p $(BUILD)/tests
+	@set -o pipefail; tclsh tests/run.tcl | tee $(BUILD)/tests/summary.log
+
+# Every step runs; the target fails at the end if any did
+test:
+	@mkdir -p $(BUILD)/tests; rm -f $(BUILD)/tests/wall_times.log; status=0; \
+	$(MAKE) --no-print-directory views || status=1; \
+	$(MAKE) --no-print-directory tests || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory schematic-gate || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== wall times"; cat $(BUILD)/tests/wall_times.log 2>/dev/null; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD) spec

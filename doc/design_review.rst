@@ -1,0 +1,87 @@
+Design review
+=============
+
+The bitcell is a 6T SRAM cell on SKY130 with low-Vt access transistors (``nfet_01v8_lvt``) and a standard-Vt latch (``nfet_01v8``, ``pfet_01v8``). It is drawn from our own Magic primitives, tiled into 8x8 and 16x16 arrays with dummy edges and strap columns, and signed off by ``signoff`` over the corners of the specification. The plan was reviewed once before any design work, and every finding led to a change of the plan. No limit was eased. This page tracks each finding of *Design review of the plan* to the test or run that covers it.
+
+Only a few parts are built so far. Where a part is not built, the cover column gives the row of ``signoff/pending`` that keeps it open. A cover marked "planned" names the test that will cover the finding once it lands.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 25 7 33 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - A dummy row with tied bitlines holds BL0 at VDD, so every read split is 0 V. Tied gates in a dummy column hold every word line low.
+     - high
+     - A dummy row ties only its own WL to VSS and a dummy column only its own bitlines to VDD. Both pass the other lines through, and the dummies are in the array schematic.
+     - Not built yet (``array:lvs``, ``part:array/8x8``).
+   * - R2
+     - With Q = 0 stored, the BL sweep never flips the cell, so all 10 write_trip runs are void.
+     - high
+     - BL is swept with Q = 1 stored and BLB with QB = 1 stored. The lower trip is reported, and 0 is printed when a sweep never flips the cell.
+     - Not built yet (``bitcell:spec:write_trip*``, ``part:bench/write_trip``).
+   * - R3
+     - With no set state the cell sits at Q = QB, which reads a 1400 mV write trip, 0.79 uA of read current and 59,780 nA of leakage.
+     - high
+     - Each stored state is set by ``.nodeset``, no source stays on Q or QB while a current is measured, and every bench checks at its first point that Q and QB are more than 0.8 VDD apart.
+     - Not built yet (``bitcell:spec:read_current*``, ``bitcell:spec:leakage*``, ``part:bench/read_current``, ``part:bench/leakage``).
+   * - R4
+     - A whole-sweep measure reads a closed hold butterfly at 0.15 V as 28 mV.
+     - high
+     - Signed lobes on each side of the central crossing, with the forced inputs between 0 and VDD only. The SNM is the smaller lobe and goes negative when a lobe closes. The butterfly and drv benches share this measure.
+     - Planned: ``tests/test_snm.tcl``.
+   * - R5
+     - A pull-down at the 0.42 um model floor still gives 124 mV of read SNM, and a narrower device stops ngspice.
+     - high
+     - None reaches the target. The cut is planted at 0.42 um and the access is not widened for the fault's sake. The entry is listed as a miss with its best figure, and the sizing script prints the depth each fault can reach.
+     - Planned: the ``pulldown_width_cut`` fault entry in ``signoff/bitcell.toml``, listed in ``signoff/pending``.
+   * - R6
+     - A 16x16 pattern run at a 10 ps step takes 385 s, so CI on 2 cores needs over 80 minutes.
+     - high
+     - The pattern step, cycle count (24 or fewer) and saved nodes come from one measured 16x16 run. Array faults run on the 8x8, the schematic run drops the mismatch samples, and CI logs the wall time of each signoff run.
+     - Not built yet (``part:bench/pattern``, ``array:spec:pattern_16x16*``).
+   * - R7
+     - A CLASS BLOCK bitcell LEF and a strap without a LEF fail the lef and drc checks of a row cell.
+     - medium
+     - The bitcell LEF is CLASS CORE with our own SITE from ``lef/site.lef`` and full-width VDD and VSS rails. WL gets an li1 landing for its pin in each cell, and the strap and the twin get LEF views and are configured.
+     - Planned: ``signoff run signoff/bitcell.toml --only drc,lef``.
+   * - R8
+     - ``signoff sim`` exits 1 on any missed row and never reads the pending list, so a rightly pending row blocks every landing.
+     - medium
+     - ``tools/schematic_gate.tcl`` reads the row status from the table that ``signoff sim`` writes, and the pending list. It fails only on a row that is missed before extraction and not pending.
+     - Planned: ``tests/test_schematic_gate.tcl``.
+   * - R9
+     - A strap that loses its taps is hidden by the strap one cell height away, and the p-tap guard ring reaches every n-diffusion of the 8x8.
+     - medium
+     - The 8x8 entry replaces every strap of one column with a tapless filler (LU.3). The 16x16 entry removes the p-taps of the middle strap column (LU.2). Each narrows ``fails`` to its latch-up item, and the guard ring is not claimed as required.
+     - Not built yet (``array:faults``, ``part:fault/tap_removed``).
+   * - R10
+     - At ss and 1.4 V the far column splits 33 to 40 mV 0.2 ns after the WL edge, against 482 to 596 mV on a C-only netlist.
+     - medium
+     - The arrays are extracted with ``parasitics = "rc"`` and the sense time is set from the far column (at least 0.35 ns after the edge). The bench prints the near and far 50 % times, which are compared with the hand RC figure.
+     - Not built yet (``array:pex``, ``array:spec:pattern_16x16*``).
+   * - R11
+     - A cell ratio of 3 gives 8.2 um2 and breaks the area limit, while a ratio of 1 already meets read SNM.
+     - medium
+     - The sizing script picks the smallest cell ratio that meets read SNM and the four-sigma stretch with a stated margin. The area is budgeted as the cell width times the stack plus the pull-down width.
+     - Planned: ``tests/test_sizing.tcl``.
+
+The same review also noted two facts that are not faults of the plan. The read-current gain over the standard-Vt twin is about 25 % at 1.4 V but only 15 to 17 % at 1.8 V, so that stretch row is expected to miss at 1.8 V. The kit's sf model file shifts the nfet threshold further than ff does, so the worst read SNM lies at sf.
+
+Second review
+-------------
+
+*Cases from a second review of the plan* adds one case that touches the pattern bench.
+
+Case 1 is that the pattern rows pass a read whose bitline split is far too small to sense. The bench reads a bit by the sign of the split at the sense time, so a split of a few millivolts in the right direction counts as a correct bit although no sense amplifier could resolve it. The far column of a 16-column row is where this bites, because the word-line poly delays it most (see R10).
+
+We will build this rule into the pattern bench. A read bit counts as correct only when its split at the sense time is at least 100 mV in the expected direction. This holds at every column and every sign-off point, and a smaller split is counted as an error.
+
+The pattern bench is not built yet, and the case stays open under ``array:spec:pattern_16x16*``.

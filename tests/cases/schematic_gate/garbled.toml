@@ -1,0 +1,5 @@
+include = "signoff/bitcell.limits.toml"
+
+[[bench]]
+name = "butterfly
+deck = "benches/butterfly.sp"

@@ -1,0 +1,1 @@
+include = "tests/cases/schematic_gate/self.toml"

@@ -1,0 +1,69 @@
+#!/usr/bin/env tclsh
+# Runs every tests/test_*.tcl in its own tclsh and counts the cases.
+# A failing case named in tests/misses is printed as a known miss and does not fail the run.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+set misses {}
+if {[file exists tests/misses]} {
+    set handle [open tests/misses]
+    foreach line [split [read $handle] \n] {
+        set line [string trim $line]
+        if {$line ne "" && ![string match "#*" $line]} {
+            lappend misses [lindex $line 0]
+        }
+    }
+    close $handle
+}
+
+set files [lsort [glob -nocomplain tests/test_*.tcl]]
+if {[llength $argv]} {
+    set files $argv
+}
+set passed 0
+set failed 0
+set missed 0
+set seen {}
+foreach file $files {
+    puts "== $file"
+    set code [catch {exec tclsh $file 2>@1} output]
+    set found 0
+    foreach line [split $output \n] {
+        if {[regexp {^RESULT (.*)$} $line -> row]} {
+            lassign [split $row \t] name status detail
+            incr found
+            lappend seen $name
+            if {$status eq "pass"} {
+                incr passed
+            } elseif {$name in $misses} {
+                incr missed
+                puts "known miss: $name: $detail"
+            } else {
+                incr failed
+                puts "FAIL $name: $detail"
+            }
+        }
+    }
+    if {$code || $found == 0} {
+        # A file that crashes or reports nothing counts as one failure
+        if {$code} {
+            puts [string range $output end-2000 end]
+        }
+        incr failed
+        puts "FAIL $file: exited with an error or ran no case"
+    }
+}
+
+foreach name $misses {
+    if {$name ni $seen && [llength $argv] == 0} {
+        incr failed
+        puts "FAIL tests/misses names $name, which no test ran"
+    }
+}
+
+if {$missed} {
+    puts "$missed known misses (tests/misses)"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

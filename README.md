@@ -1,0 +1,55 @@
+# busbar-bitcells
+
+A dual-threshold 6T SRAM bitcell on SKY130 and the 8x8 and 16x16 arrays built from it. The two access
+transistors are low-Vt (`nfet_01v8_lvt`) for read current, and the latch is standard-Vt (`nfet_01v8`,
+`pfet_01v8`) to keep leakage and retention where they are in a plain cell. Every layout is drawn under
+ordinary logic rules by our own Magic Tcl primitives in `lib/primitives/`, extracted, and signed off over
+the specification's corners.
+
+## Set-up
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout, schematic netlist, bench deck and LEF view into `build/`, then runs sign-off |
+| `make test` | runs the project's own tests and every sign-off run that CI needs, and prints `signoff/pending` |
+
+`make characterise` runs the full forms of the benches, with finer steps than CI uses. `make update-lef`
+copies freshly built LEF views over the committed ones in `lef/` after a layout change.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 | layouts, extraction, LEF |
+| Netgen | LVS (through `signoff`) |
+| ngspice 45 | every bench |
+| xschem 3.4 | schematics and benches |
+| KLayout 0.30 | the kit's DRC deck (through `signoff`) |
+| tclsh 8.6 with tcllib | project scripts and tests |
+| `signoff` | the project's sign-off |
+
+The SKY130 PDK is expected in `$PDK_ROOT` (default `/opt/pdk`, with `sky130A`).
+
+## Sign-off
+
+`signoff` is the sign-off tool that this project needs. It judges what `make` has built: DRC in the kit's
+KLayout deck and Magic's full rules, LVS, extraction, LEF views, and every row of the specification on the
+extracted netlists. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends
+`SIGNOFF OPEN` has failed only on rows listed in `signoff/pending`, which holds everything not met or not
+built yet, each with its reason.
+
+The limits live in the locked files `signoff/*.limits.toml`, copied unchanged from the specification. The
+project's configurations (`signoff/bitcell.toml` and the others) include them.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `lib/primitives/` | Magic Tcl layout primitives |
+| `cells/NAME/` | parameters, layout script, schematic and symbol of each cell |
+| `benches/` | xschem testbenches |
+| `lef/` | committed LEF views and the row site |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `tools/` | project scripts |
+| `tests/` | own tests (`tests/run.tcl`), their inputs and the deliberate-bug patches |
+| `doc/` | design notes and the design review table |
