@@ -8,11 +8,11 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschem
 JOBS ?= 2
 BUILD := build
 
-.PHONY: all views layouts schematics benches lefs signoff schematic-gate test tests characterise update-lef clean
+.PHONY: all views layouts schematics benches lefs signoff schematic-gate test tests characterise update-lef extracted clean
 
 all: views signoff
 
-views: layouts schematics benches lefs
+views: layouts schematics benches lefs extracted
 
 # ---- schematics and benches
 
@@ -20,7 +20,7 @@ views: layouts schematics benches lefs
 BITCELL_PARAMS ?= cells/bitcell_dvt/params.tcl
 BENCHES := butterfly
 CELL_SOURCES := $(wildcard cells/*/*.sch cells/*/*.sym)
-BITCELL_SUBCKT := ^\.subckt bitcell_dvt BL BLB WL VDD VSS Q QB$$
+BITCELL_SUBCKT := ^\.subckt bitcell_dvt BL BLB WL VDD VSS Q QB VPB VNB$$
 
 schematics: $(BUILD)/schematic/bitcell_dvt.spice $(BUILD)/schematic/bitcell_strap.spice
 
@@ -74,6 +74,10 @@ $(BUILD)/lef/bitcell_strap.lef: $(BUILD)/gds/bitcell_strap.gds tools/lef.tcl
 
 $(BUILD)/lef/site.lef: $(BUILD)/mag/bitcell_dvt_frame.tcl tools/site.tcl
 	tclsh tools/site.tcl $< $@
+
+# Flat extracted netlists, as signoff simulates them
+extracted: layouts schematics
+	signoff extract signoff/bitcell.toml >$(BUILD)/logs/extract_bitcell.log 2>&1 || { cat $(BUILD)/logs/extract_bitcell.log; exit 1; }
 
 # Copies the built LEF views over the committed ones, after a change that moves them
 update-lef: lefs
