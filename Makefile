@@ -55,11 +55,15 @@ $(BUILD)/benches/%.spice: benches/%.sch $(CELL_SOURCES) $(BITCELL_PARAMS)
 PRIMITIVES := $(wildcard lib/primitives/*.tcl)
 RUN_MAGIC = mkdir -p $(BUILD)/logs && $(3) SCRIPT=$(1) $(MAGIC) tools/batch.tcl </dev/null >$(BUILD)/logs/$(2).log 2>&1 || { tail -20 $(BUILD)/logs/$(2).log; exit 1; }
 ROW_CELLS := bitcell_dvt bitcell_strap
+DUMMY_CELLS := bitcell_dummy_row bitcell_dummy_col bitcell_dummy_corner
 
-layouts: $(foreach cell,$(ROW_CELLS),$(BUILD)/gds/$(cell).gds)
+layouts: $(foreach cell,$(ROW_CELLS) $(DUMMY_CELLS),$(BUILD)/gds/$(cell).gds)
 
 $(BUILD)/gds/bitcell_dvt.gds $(BUILD)/mag/bitcell_dvt_frame.tcl: cells/bitcell_dvt/layout.tcl cells/bitcell_dvt/params.tcl $(PRIMITIVES)
 	$(call RUN_MAGIC,cells/bitcell_dvt/layout.tcl,layout_bitcell_dvt)
+
+$(foreach cell,$(DUMMY_CELLS),$(BUILD)/gds/$(cell).gds): $(BUILD)/gds/bitcell_dummy_%.gds: cells/bitcell_dvt/layout.tcl cells/bitcell_dvt/params.tcl $(PRIMITIVES)
+	$(call RUN_MAGIC,cells/bitcell_dvt/layout.tcl,layout_bitcell_dummy_$*,CELL=bitcell_dummy_$* VARIANT=dummy_$* PARAMS=cells/bitcell_dvt/params.tcl)
 
 $(BUILD)/gds/bitcell_strap.gds: cells/bitcell_strap/layout.tcl $(BUILD)/mag/bitcell_dvt_frame.tcl $(PRIMITIVES)
 	$(call RUN_MAGIC,cells/bitcell_strap/layout.tcl,layout_bitcell_strap)
@@ -82,6 +86,21 @@ extracted: layouts schematics
 # Copies the built LEF views over the committed ones, after a change that moves them
 update-lef: lefs
 	cp $(BUILD)/lef/*.lef lef/
+
+# ---- primitive demonstration: cross-coupled pair and tap straps
+
+$(BUILD)/gds/demo_pair.gds: cells/demo_pair/layout.tcl $(PRIMITIVES)
+	$(call RUN_MAGIC,cells/demo_pair/layout.tcl,layout_demo_pair)
+
+$(BUILD)/schematic/demo_pair.spice: cells/demo_pair/demo_pair.sch
+	@$(call NETLIST,set top_is_subckt 1,^\.subckt demo_pair )
+
+layouts: $(BUILD)/gds/demo_pair.gds
+schematics: $(BUILD)/schematic/demo_pair.spice
+
+# ---- primitive demonstrations: mirror and ring
+
+# ---- primitive demonstrations: tiles
 
 # ---- sign-off
 
