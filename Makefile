@@ -22,7 +22,7 @@ BENCHES := butterfly
 CELL_SOURCES := $(wildcard cells/*/*.sch cells/*/*.sym)
 BITCELL_SUBCKT := ^\.subckt bitcell_dvt BL BLB WL VDD VSS Q QB VPB VNB$$
 
-schematics: $(BUILD)/schematic/bitcell_dvt.spice $(BUILD)/schematic/bitcell_strap.spice
+schematics: $(BUILD)/schematic/bitcell_dvt.spice $(BUILD)/schematic/bitcell_svt.spice $(BUILD)/schematic/bitcell_strap.spice
 
 benches: $(foreach bench,$(BENCHES),$(BUILD)/benches/$(bench).spice $(BUILD)/benches/$(bench)_full.spice)
 
@@ -40,6 +40,9 @@ NETLIST = echo "netlist $@" && mkdir -p "$$HOME/.xschem" $(@D) && \
 $(BUILD)/schematic/bitcell_dvt.spice: cells/bitcell_dvt/bitcell_dvt.sch cells/bitcell_dvt/bitcell_dvt.sym $(BITCELL_PARAMS)
 	@$(call NETLIST,set top_is_subckt 1; source $(BITCELL_PARAMS),$(BITCELL_SUBCKT))
 
+$(BUILD)/schematic/bitcell_svt.spice: cells/bitcell_svt/bitcell_svt.sch cells/bitcell_svt/bitcell_svt.sym cells/bitcell_svt/params.tcl $(BITCELL_PARAMS)
+	@$(call NETLIST,set top_is_subckt 1; source cells/bitcell_svt/params.tcl,^\.subckt bitcell_svt BL BLB WL VDD VSS Q QB VPB VNB$$)
+
 $(BUILD)/schematic/bitcell_strap.spice: cells/bitcell_strap/bitcell_strap.sch cells/bitcell_strap/bitcell_strap.sym
 	@$(call NETLIST,set top_is_subckt 1,^\.subckt bitcell_strap VDD VSS$$)
 
@@ -54,13 +57,16 @@ $(BUILD)/benches/%.spice: benches/%.sch $(CELL_SOURCES) $(BITCELL_PARAMS)
 
 PRIMITIVES := $(wildcard lib/primitives/*.tcl)
 RUN_MAGIC = mkdir -p $(BUILD)/logs && $(3) SCRIPT=$(1) $(MAGIC) tools/batch.tcl </dev/null >$(BUILD)/logs/$(2).log 2>&1 || { tail -20 $(BUILD)/logs/$(2).log; exit 1; }
-ROW_CELLS := bitcell_dvt bitcell_strap
+ROW_CELLS := bitcell_dvt bitcell_svt bitcell_strap
 DUMMY_CELLS := bitcell_dummy_row bitcell_dummy_col bitcell_dummy_corner
 
 layouts: $(foreach cell,$(ROW_CELLS) $(DUMMY_CELLS),$(BUILD)/gds/$(cell).gds)
 
 $(BUILD)/gds/bitcell_dvt.gds $(BUILD)/mag/bitcell_dvt_frame.tcl: cells/bitcell_dvt/layout.tcl cells/bitcell_dvt/params.tcl $(PRIMITIVES)
 	$(call RUN_MAGIC,cells/bitcell_dvt/layout.tcl,layout_bitcell_dvt)
+
+$(BUILD)/gds/bitcell_svt.gds: cells/bitcell_dvt/layout.tcl cells/bitcell_svt/params.tcl cells/bitcell_dvt/params.tcl $(PRIMITIVES)
+	$(call RUN_MAGIC,cells/bitcell_dvt/layout.tcl,layout_bitcell_svt,CELL=bitcell_svt PARAMS=cells/bitcell_svt/params.tcl)
 
 $(foreach cell,$(DUMMY_CELLS),$(BUILD)/gds/$(cell).gds): $(BUILD)/gds/bitcell_dummy_%.gds: cells/bitcell_dvt/layout.tcl cells/bitcell_dvt/params.tcl $(PRIMITIVES)
 	$(call RUN_MAGIC,cells/bitcell_dvt/layout.tcl,layout_bitcell_dummy_$*,CELL=bitcell_dummy_$* VARIANT=dummy_$* PARAMS=cells/bitcell_dvt/params.tcl)
@@ -72,6 +78,9 @@ lefs: $(foreach cell,$(ROW_CELLS),$(BUILD)/lef/$(cell).lef) $(BUILD)/lef/site.le
 
 $(BUILD)/lef/bitcell_dvt.lef: $(BUILD)/gds/bitcell_dvt.gds tools/lef.tcl
 	$(call RUN_MAGIC,tools/lef.tcl,lef_bitcell_dvt,CELL=bitcell_dvt CLASS=CORE SITE=bitcell_site)
+
+$(BUILD)/lef/bitcell_svt.lef: $(BUILD)/gds/bitcell_svt.gds tools/lef.tcl
+	$(call RUN_MAGIC,tools/lef.tcl,lef_bitcell_svt,CELL=bitcell_svt CLASS=CORE SITE=bitcell_site)
 
 $(BUILD)/lef/bitcell_strap.lef: $(BUILD)/gds/bitcell_strap.gds tools/lef.tcl
 	$(call RUN_MAGIC,tools/lef.tcl,lef_bitcell_strap,CELL=bitcell_strap CLASS="CORE WELLTAP" SITE=bitcell_site)
