@@ -89,7 +89,9 @@ $(BUILD)/lef/site.lef: $(BUILD)/mag/bitcell_dvt_frame.tcl tools/site.tcl
 	tclsh tools/site.tcl $< $@
 
 # Flat extracted netlists, as signoff simulates them
-extracted: layouts schematics
+extracted: $(BUILD)/extracted/bitcell_dvt.spice
+
+$(BUILD)/extracted/bitcell_dvt.spice: $(foreach cell,$(ROW_CELLS),$(BUILD)/gds/$(cell).gds $(BUILD)/schematic/$(cell).spice) signoff/bitcell.toml
 	signoff extract signoff/bitcell.toml >$(BUILD)/logs/extract_bitcell.log 2>&1 || { cat $(BUILD)/logs/extract_bitcell.log; exit 1; }
 
 # Copies the built LEF views over the committed ones, after a change that moves them
@@ -109,11 +111,44 @@ schematics: $(BUILD)/schematic/demo_pair.spice
 
 # ---- primitive demonstrations: mirror and ring
 
+DEMO_CELLS := demo_mirror demo_ring
+DEMO_SUBCKT_demo_mirror := ^\.subckt demo_mirror REF OUT VSS$$
+DEMO_SUBCKT_demo_ring := ^\.subckt demo_ring D G S VSS$$
+
+.PHONY: demos
+views: demos
+
+demos: $(foreach cell,$(DEMO_CELLS),$(BUILD)/gds/$(cell).gds $(BUILD)/schematic/$(cell).spice) $(BUILD)/benches/mirror.spice
+
+$(foreach cell,$(DEMO_CELLS),$(BUILD)/gds/$(cell).gds): $(BUILD)/gds/%.gds: cells/%/layout.tcl $(PRIMITIVES)
+	$(call RUN_MAGIC,$<,layout_$*)
+
+$(BUILD)/schematic/demo_mirror.spice: cells/demo_mirror/demo_mirror.sch cells/demo_mirror/demo_mirror.sym
+	@$(call NETLIST,set top_is_subckt 1,$(DEMO_SUBCKT_demo_mirror))
+
+$(BUILD)/schematic/demo_ring.spice: cells/demo_ring/demo_ring.sch cells/demo_ring/demo_ring.sym
+	@$(call NETLIST,set top_is_subckt 1,$(DEMO_SUBCKT_demo_ring))
+
+$(BUILD)/benches/mirror.spice: benches/mirror.sch cells/demo_mirror/demo_mirror.sch cells/demo_mirror/demo_mirror.sym
+	@$(call NETLIST,,$(DEMO_SUBCKT_demo_mirror))
+
 # ---- primitive demonstrations: tiles
+
+DEMO_TILE_CELLS := $(foreach cell,bitcell_dvt bitcell_strap $(DUMMY_CELLS),$(BUILD)/gds/$(cell).gds) $(BUILD)/mag/bitcell_dvt_frame.tcl
+
+$(BUILD)/gds/demo_tile.gds $(BUILD)/mag/demo_tile.mag &: cells/demo_tile/layout.tcl cells/demo_tile/params.tcl $(DEMO_TILE_CELLS) $(PRIMITIVES)
+	$(call RUN_MAGIC,cells/demo_tile/layout.tcl,layout_demo_tile,BUILD=$(BUILD))
+
+$(BUILD)/schematic/demo_tile.spice: cells/demo_tile/schematic.tcl cells/demo_tile/params.tcl
+	@mkdir -p $(@D)
+	tclsh cells/demo_tile/schematic.tcl $@
+
+layouts: $(BUILD)/gds/demo_tile.gds
+schematics: $(BUILD)/schematic/demo_tile.spice
 
 # ---- sign-off
 
-SIGNOFF_CONFIGS := bitcell
+SIGNOFF_CONFIGS := bitcell primitives
 SCHEMATIC_BENCHES := butterfly
 TIMED = start=$$(date +%s); $(1); code=$$?; echo "$(2): $$(( $$(date +%s) - start )) s, exit $$code" | tee -a $(BUILD)/tests/wall_times.log; [ $$code -eq 0 ]
 
@@ -126,8 +161,8 @@ signoff: views
 # Figures before extraction, gated against signoff/pending (signoff sim reads no pending list)
 schematic-gate: views
 	@mkdir -p $(BUILD)/tests
-	@rm -f spec/table.md; $(call TIMED,signoff sim signoff/bitcell.toml $(SCHEMATIC_BENCHES) --schematic --samples 0 -j $(JOBS) --out $(BUILD)/signoff/bitcell_schematic,signoff sim bitcell --schematic) ; \
-	tclsh tools/schematic_gate.tcl bitcell spec/table.md signoff/pending
+	@rm -rf $(BUILD)/signoff/bitcell_schematic; $(call TIMED,signoff sim signoff/bitcell.toml $(SCHEMATIC_BENCHES) --schematic --samples 0 -j $(JOBS) --out $(BUILD)/signoff/bitcell_schematic,signoff sim bitcell --schematic) ; \
+	tclsh tools/schematic_gate.tcl bitcell $(BUILD)/signoff/bitcell_schematic/spec/table.md signoff/pending
 
 # ---- tests
 
