@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschem
 JOBS ?= 2
 BUILD := build
 
-.PHONY: all views layouts schematics benches lefs signoff schematic-gate test tests characterise update-lef extracted clean
+.PHONY: all views layouts schematics benches lefs signoff schematic-gate test tests characterise update-lef extracted sizing constants clean
 
 all: views signoff
 
@@ -18,7 +18,7 @@ views: layouts schematics benches lefs extracted
 
 # A test may point these at its own copy of the parameters and its own build folder
 BITCELL_PARAMS ?= cells/bitcell_dvt/params.tcl
-BENCHES := butterfly
+BENCHES := butterfly write_trip ncurve read_current leakage drv
 CELL_SOURCES := $(wildcard cells/*/*.sch cells/*/*.sym)
 BITCELL_SUBCKT := ^\.subckt bitcell_dvt BL BLB WL VDD VSS Q QB VPB VNB$$
 
@@ -88,6 +88,14 @@ $(BUILD)/lef/bitcell_strap.lef: $(BUILD)/gds/bitcell_strap.gds tools/lef.tcl
 $(BUILD)/lef/site.lef: $(BUILD)/mag/bitcell_dvt_frame.tcl tools/site.tcl
 	tclsh tools/site.tcl $< $@
 
+# Sizing from hand equations; `make sizing WRITE=--write` rewrites the sizes in params.tcl
+sizing:
+	tclsh cells/bitcell_dvt/sizing.tcl $(WRITE)
+
+# Device constants of the kit's models, measured once and committed as a test case
+constants:
+	tclsh tools/device_constants.tcl -o tests/cases/device_constants.tcl
+
 # Flat extracted netlists, as signoff simulates them
 extracted: $(BUILD)/extracted/bitcell_dvt.spice
 
@@ -149,7 +157,7 @@ schematics: $(BUILD)/schematic/demo_tile.spice
 # ---- sign-off
 
 SIGNOFF_CONFIGS := bitcell primitives
-SCHEMATIC_BENCHES := butterfly
+SCHEMATIC_BENCHES := butterfly write_trip ncurve read_current leakage drv
 TIMED = start=$$(date +%s); $(1); code=$$?; echo "$(2): $$(( $$(date +%s) - start )) s, exit $$code" | tee -a $(BUILD)/tests/wall_times.log; [ $$code -eq 0 ]
 
 signoff: views
@@ -164,11 +172,28 @@ schematic-gate: views
 	@rm -rf $(BUILD)/signoff/bitcell_schematic; $(call TIMED,signoff sim signoff/bitcell.toml $(SCHEMATIC_BENCHES) --schematic --samples 0 -j $(JOBS) --out $(BUILD)/signoff/bitcell_schematic,signoff sim bitcell --schematic) ; \
 	tclsh tools/schematic_gate.tcl bitcell $(BUILD)/signoff/bitcell_schematic/spec/table.md signoff/pending
 
+# ---- mismatch
+
+.PHONY: mc
+
+SAMPLES ?= 200
+MISMATCH_OUT := $(BUILD)/signoff/bitcell_mismatch
+MISMATCH_RUN := signoff sim signoff/bitcell.toml butterfly --samples $(SAMPLES) --corner tt --seed 0 -j $(JOBS) --out $(MISMATCH_OUT)
+
+# signoff draws samples 1 to SAMPLES with --seed 0. The figures are printed even when a
+# row misses, and the target then fails.
+mc: views
+	@mkdir -p $(BUILD)/logs; echo "$(MISMATCH_RUN)"; status=0; \
+	$(MISMATCH_RUN) >$(BUILD)/logs/mismatch.log 2>&1 || status=1; \
+	grep -E '^(row |SIGNOFF )' $(BUILD)/logs/mismatch.log || tail -20 $(BUILD)/logs/mismatch.log; \
+	tclsh tools/mismatch.tcl --samples $(SAMPLES) $(MISMATCH_OUT) || status=1; \
+	exit $$status
+
 # ---- tests
 
 tests: views
 	@mkdir -p $(BUILD)/tests
-	@set -o pipefail; tclsh tests/run.tcl | tee $(BUILD)/tests/summary.log
+	@set -o pipefail; TEST_JOBS=$(JOBS) tclsh tests/run.tcl | tee $(BUILD)/tests/summary.log
 
 # Every step runs; the target fails at the end if any did
 test:

@@ -3,7 +3,7 @@ Design review
 
 The bitcell is a 6T SRAM cell on SKY130 with low-Vt access transistors (``nfet_01v8_lvt``) and a standard-Vt latch (``nfet_01v8``, ``pfet_01v8``). It is drawn from our own Magic primitives, tiled into 8x8 and 16x16 arrays with dummy edges and strap columns, and signed off by ``signoff`` over the corners of the specification. The plan was reviewed once before any design work, and every finding led to a change of the plan. No limit was eased. This page tracks each finding of *Design review of the plan* to the test or run that covers it.
 
-Only a few parts are built so far. Where a part is not built, the cover column gives the row of ``signoff/pending`` that keeps it open. A cover marked "planned" names the test that will cover the finding once it lands.
+Where a part is not built yet, the cover column gives the row of ``signoff/pending`` that keeps it open.
 
 Findings
 --------
@@ -21,7 +21,7 @@ Findings
      - A dummy row with tied bitlines holds BL0 at VDD, so every read split is 0 V. Tied gates in a dummy column hold every word line low.
      - high
      - A dummy row ties only its own WL to VSS and a dummy column only its own bitlines to VDD. Both pass the other lines through, and the dummies are in the array schematic.
-     - Not built yet (``array:lvs``, ``part:array/8x8``).
+     - The dummy cells and the tiler are built: ``tests/test_tile.tcl`` fails a tile whose dummy row has its bitlines tied to VDD (supply-merge check), and ``demo_tile`` (live cells in a dummy ring) passes LVS in ``signoff run signoff/primitives.toml``. The arrays themselves are not built yet (``array:lvs``, ``part:array/8x8``).
    * - R2
      - With Q = 0 stored, the BL sweep never flips the cell, so all 10 write_trip runs are void.
      - high
@@ -36,12 +36,12 @@ Findings
      - A whole-sweep measure reads a closed hold butterfly at 0.15 V as 28 mV.
      - high
      - Signed lobes on each side of the central crossing, with the forced inputs between 0 and VDD only. The SNM is the smaller lobe and goes negative when a lobe closes. The butterfly and drv benches share this measure.
-     - Planned: ``tests/test_snm.tcl``.
+     - ``tests/test_snm.tcl``: hold at 0.10 V reads -5.3 mV, the 0.42 um pull-down at sf, 125 C, 1.95 V reads 123.7 mV by both the rotated axes and a direct square search, and tt, -40 C, 1.4 V reads 289.2 mV at the start sizes.
    * - R5
      - A pull-down at the 0.42 um model floor still gives 124 mV of read SNM, and a narrower device stops ngspice.
      - high
      - None reaches the target. The cut is planted at 0.42 um and the access is not widened for the fault's sake. The entry is listed as a miss with its best figure, and the sizing script prints the depth each fault can reach.
-     - Planned: the ``pulldown_width_cut`` fault entry in ``signoff/bitcell.toml``, listed in ``signoff/pending``.
+     - The ``pulldown_width_cut`` fault in ``signoff/bitcell.toml`` runs in every sign-off and misses: 129.5 mV after extraction at sf, 125 C, 1.95 V. It is listed in ``signoff/pending`` as out of reach.
    * - R6
      - A 16x16 pattern run at a 10 ps step takes 385 s, so CI on 2 cores needs over 80 minutes.
      - high
@@ -51,12 +51,12 @@ Findings
      - A CLASS BLOCK bitcell LEF and a strap without a LEF fail the lef and drc checks of a row cell.
      - medium
      - The bitcell LEF is CLASS CORE with our own SITE from ``lef/site.lef`` and full-width VDD and VSS rails. WL gets an li1 landing for its pin in each cell, and the strap and the twin get LEF views and are configured.
-     - Planned: ``signoff run signoff/bitcell.toml --only drc,lef``.
+     - ``signoff run signoff/bitcell.toml``: drc (each row cell between straps) and lef pass for ``bitcell_dvt``, ``bitcell_svt`` and ``bitcell_strap``.
    * - R8
      - ``signoff sim`` exits 1 on any missed row and never reads the pending list, so a rightly pending row blocks every landing.
      - medium
      - ``tools/schematic_gate.tcl`` reads the row status from the table that ``signoff sim`` writes, and the pending list. It fails only on a row that is missed before extraction and not pending.
-     - Planned: ``tests/test_schematic_gate.tcl``.
+     - ``tests/test_schematic_gate.tcl``, and ``make schematic-gate`` in CI.
    * - R9
      - A strap that loses its taps is hidden by the strap one cell height away, and the p-tap guard ring reaches every n-diffusion of the 8x8.
      - medium
@@ -71,7 +71,7 @@ Findings
      - A cell ratio of 3 gives 8.2 um2 and breaks the area limit, while a ratio of 1 already meets read SNM.
      - medium
      - The sizing script picks the smallest cell ratio that meets read SNM and the four-sigma stretch with a stated margin. The area is budgeted as the cell width times the stack plus the pull-down width.
-     - Planned: ``tests/test_sizing.tcl``.
+     - ``tests/test_sizing.tcl``: the budget model gives 7.2 um2 at a 0.84 um pull-down and fails 8 um2 at 1.26 um. The sizing script chose a 0.50 um pull-down (cell ratio 1.19), and the drawn cell is 1.89 by 3.20 um (6.05 um2 as a row cell, 6.34 um2 over its bounding box). The drawn cell is narrower than the budget's 2.4 um, so a drawn cell with a 1.26 um pull-down would come to about 7.8 um2 and still meet the limit.
 
 The same review also noted two facts that are not faults of the plan. The read-current gain over the standard-Vt twin is about 25 % at 1.4 V but only 15 to 17 % at 1.8 V, so that stretch row is expected to miss at 1.8 V. The kit's sf model file shifts the nfet threshold further than ff does, so the worst read SNM lies at sf.
 

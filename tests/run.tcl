@@ -17,6 +17,10 @@ if {[file exists tests/misses]} {
     close $handle
 }
 
+set jobs 1
+if {[info exists env(TEST_JOBS)] && [string is integer -strict $env(TEST_JOBS)] && $env(TEST_JOBS) > 0} {
+    set jobs $env(TEST_JOBS)
+}
 set files [lsort [glob -nocomplain tests/test_*.tcl]]
 if {[llength $argv]} {
     set files $argv
@@ -25,9 +29,26 @@ set passed 0
 set failed 0
 set missed 0
 set seen {}
-foreach file $files {
+
+# Up to jobs files run at once; each is read to its end in order, so the report keeps the file order
+proc start {file} {
+    return [open "|tclsh $file 2>@1" r]
+}
+set running {}
+set queue $files
+while {[llength $queue] && [llength $running] < $jobs} {
+    set queue [lassign $queue file]
+    lappend running $file [start $file]
+}
+while {[llength $running]} {
+    set running [lassign $running file pipe]
+    set output [read $pipe]
+    set code [catch {close $pipe}]
+    if {[llength $queue]} {
+        set queue [lassign $queue next]
+        lappend running $next [start $next]
+    }
     puts "== $file"
-    set code [catch {exec tclsh $file 2>@1} output]
     set found 0
     foreach line [split $output \n] {
         if {[regexp {^RESULT (.*)$} $line -> row]} {

@@ -135,7 +135,8 @@ foreach {label grid rows pattern} [list \
     }
 }
 
-case_error "a last column one grid step wider than its cell fails" {bitcell_strap \(row 0, column 1\) is 0.945 x 3.540 um on a pitch of 0.950 x 3.540} {
+set tall [format %.3f $frame(height)]
+case_error "a last column one grid step wider than its cell fails" "bitcell_strap \\(row 0, column 1\\) is 0.945 x $tall um on a pitch of 0.950 x $tall" {
     tiled last_column {{bitcell_dvt bitcell_strap}} [list $frame(width) [expr {$strap + 0.005}]] $frame(height)
 }
 
@@ -193,11 +194,12 @@ case_error "a second tile under the same name fails" {already holds an instance 
 }
 
 # Seams
-case_error "a rail stopping short of the seam fails, cut cell on the right" {metal1 \(VSS\) of bitcell_dvt \(row 0, column 0\) at y 1.205..1.495 um meets nothing on its right seam with rail_cut} {
+set vss_span [join $frame(vss) ..]
+case_error "a rail stopping short of the seam fails, cut cell on the right" "metal1 \\(VSS\\) of bitcell_dvt \\(row 0, column 0\\) at y $vss_span um meets nothing on its right seam with rail_cut" {
     tiled rail_right {{bitcell_dvt rail_cut}} [list $frame(width) $strap] $frame(height)
 }
 
-case_error "a rail stopping short of the seam fails, cut cell on the left" {metal1 \(VSS\) of bitcell_dvt \(row 0, column 1\) at y 1.205..1.495 um meets nothing on its left seam with rail_cut} {
+case_error "a rail stopping short of the seam fails, cut cell on the left" "metal1 \\(VSS\\) of bitcell_dvt \\(row 0, column 1\\) at y $vss_span um meets nothing on its left seam with rail_cut" {
     tiled rail_left {{rail_cut bitcell_dvt}} [list $strap $frame(width)] $frame(height)
 }
 
@@ -268,7 +270,8 @@ case "demo_tile is built and passes the tile checks" {
         magic -dnull -noconsole -rcfile $magic_rc tools/batch.tcl < /dev/null 2>@1} output]
     cd $here
     expect {$code == 0} "the layout script ran: [string range $output end-600 end]"
-    expect {[regexp {demo_tile: 24 cells in 0.000 0.000 9.450 14.160 um} $output]} "24 cells in 9.45 x 14.16 um: [string range $output end-300 end]"
+    set block_height [format %.3f [expr {4 * $frame(height)}]]
+    expect {[string match "*demo_tile: 24 cells in 0.000 0.000 9.450 $block_height um*" $output]} "24 cells in 9.45 x $block_height um: [string range $output end-300 end]"
     expect {[file exists [file join $scratch demo gds demo_tile.gds]]} "a GDS"
 }
 

@@ -1,7 +1,7 @@
 # bitcell_dvt parameters
 
 # Device sizes in um, written by sizing.tcl
-set param(pd_w) 0.84
+set param(pd_w) 0.65
 set param(pd_l) 0.15
 set param(pu_w) 0.42
 set param(pu_l) 0.15

@@ -1,0 +1,107 @@
+#!/usr/bin/env tclsh
+# Data retention voltage from the hold butterflies that the drv bench writes at each supply
+
+source [file join [file dirname [file normalize [info script]]] snm.tcl]
+
+namespace eval drv {
+    # Supply step of the bench, in mV
+    variable step 10
+}
+
+# Supplies in mV of the curve pairs in a run folder, highest first. Every
+# drv_MV_fq.txt needs its drv_MV_fqb.txt, and the supplies must run down in
+# steps of exactly 10 mV, so that a lost file cannot hide a closed step.
+proc drv::supplies {folder} {
+    variable step
+    if {![file isdirectory $folder]} {
+        error "run folder $folder does not exist"
+    }
+    set found {}
+    foreach path [glob -nocomplain -directory $folder drv_*_fq.txt drv_*_fqb.txt] {
+        if {![regexp {^drv_([0-9]+)_fqb?\.txt$} [file tail $path] -> millivolts]} {
+            error "[file tail $path] is not named drv_MV_fq.txt or drv_MV_fqb.txt"
+        }
+        lappend found [scan $millivolts %d]
+    }
+    if {![llength $found]} {
+        error "$folder holds no drv_MV_fq.txt curves"
+    }
+    set supplies [lsort -integer -decreasing -unique $found]
+    foreach millivolts $supplies {
+        foreach side {fq fqb} {
+            if {![file isfile [file join $folder drv_${millivolts}_$side.txt]]} {
+                error "drv_${millivolts}_$side.txt is missing"
+            }
+        }
+    }
+    for {set index 1} {$index < [llength $supplies]} {incr index} {
+        set above [lindex $supplies $index-1]
+        set below [lindex $supplies $index]
+        if {$above - $below != $step} {
+            error "the curves jump from $above mV to $below mV"
+        }
+    }
+    return $supplies
+}
+
+# Hold butterfly at one step, as snm::rotated gives it, with the supply that the
+# curves themselves carry held to the one in their names
+proc drv::butterfly {folder millivolts} {
+    lassign [snm::read_pair [file join $folder drv_${millivolts}_fq.txt] \
+        [file join $folder drv_${millivolts}_fqb.txt]] forward backward vdd
+    if {abs(1000.0 * $vdd - $millivolts) > 0.01} {
+        error "drv_${millivolts}_fq.txt was swept at [expr {1000.0 * $vdd}] mV"
+    }
+    return [snm::rotated $forward $backward $vdd]
+}
+
+# Walks down from the top supply and stops at the first step where a lobe is at
+# or below zero. Returns {status drv_mv snm_mv}: status is retained (drv is the
+# step above the first closed one), open (no step closed, drv is the lowest
+# step) or closed (the top step is already closed).
+proc drv::walk {folder} {
+    set supplies [supplies $folder]
+    set last {}
+    foreach millivolts $supplies {
+        set snm [expr {1000.0 * [dict get [butterfly $folder $millivolts] snm]}]
+        if {$snm <= 0} {
+            if {$last eq ""} {
+                return [list closed $millivolts $snm]
+            }
+            return [list retained {*}$last]
+        }
+        set last [list $millivolts $snm]
+    }
+    return [list open {*}$last]
+}
+
+proc drv::main {arguments} {
+    if {[llength $arguments] != 1} {
+        error "usage: drv.tcl FOLDER"
+    }
+    lassign [walk [lindex $arguments 0]] status millivolts snm
+    switch -- $status {
+        retained {
+            puts [format "drv_mv = %d" $millivolts]
+            puts [format "drv_snm_mv = %.3f" $snm]
+        }
+        open {
+            puts "drv: the hold butterfly is still open at the lowest step, so drv_mv is that step"
+            puts [format "drv_mv = %d" $millivolts]
+            puts [format "drv_snm_mv = %.3f" $snm]
+        }
+        closed {
+            # A failing figure for the max row
+            puts "drv: the hold butterfly is already closed at the top step ($millivolts mV), so drv_mv is 1e9"
+            puts "drv_mv = 1e9"
+            puts [format "drv_snm_mv = %.3f" $snm]
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {drv::main $argv} message]} {
+        puts stderr "drv: $message"
+        exit 1
+    }
+}
