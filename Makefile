@@ -26,7 +26,11 @@ schematics: $(BUILD)/schematic/bitcell_dvt.spice $(BUILD)/schematic/bitcell_svt.
 
 benches: $(foreach bench,$(BENCHES),$(BUILD)/benches/$(bench).spice $(BUILD)/benches/$(bench)_full.spice)
 
-characterise: $(foreach bench,$(BENCHES),$(BUILD)/benches/$(bench)_full.spice)
+# Full forms of the benches on the extracted netlists, with the gain table
+characterise: views $(foreach bench,$(BENCHES),$(BUILD)/benches/$(bench)_full.spice)
+	signoff sim signoff/bitcell.toml $(BENCHES) --samples 0 -D form=_full -j $(JOBS) --out $(BUILD)/signoff/characterise >$(BUILD)/logs/characterise.log 2>&1; \
+	status=$$?; grep -E '^(row |Not a sign-off)' $(BUILD)/logs/characterise.log; \
+	tclsh tools/gain_table.tcl $(BUILD)/signoff/characterise/spec/values.csv && exit $$status
 
 # xschem exits 1 where HOME has no .xschem, and exits 0 with '?' in the netlist where a
 # tcleval() attribute fails, so the netlist is checked before it replaces the old one.
@@ -201,6 +205,8 @@ test:
 	$(MAKE) --no-print-directory views || status=1; \
 	$(MAKE) --no-print-directory tests || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	echo "== read-current gain over the standard-Vt twin (sign-off run, extracted)"; \
+	tclsh tools/gain_table.tcl $(BUILD)/signoff/bitcell/spec/values.csv || status=1; \
 	$(MAKE) --no-print-directory schematic-gate || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== wall times"; cat $(BUILD)/tests/wall_times.log 2>/dev/null; \

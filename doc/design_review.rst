@@ -26,12 +26,12 @@ Findings
      - With Q = 0 stored, the BL sweep never flips the cell, so all 10 write_trip runs are void.
      - high
      - BL is swept with Q = 1 stored and BLB with QB = 1 stored. The lower trip is reported, and 0 is printed when a sweep never flips the cell.
-     - Not built yet (``bitcell:spec:write_trip*``, ``part:bench/write_trip``).
+     - ``tests/test_benches_rw.tcl``: both states print and agree within 5 mV at the start sizes, a 0.5 um access on MAX1 and on MAX2 lowers the trip from either side (497.9 mV each), and a sweep that never flips prints 0. The ``access_length_raised`` fault (0.65 um) is caught by the write-trip row at 188 mV after extraction.
    * - R3
      - With no set state the cell sits at Q = QB, which reads a 1400 mV write trip, 0.79 uA of read current and 59,780 nA of leakage.
      - high
      - Each stored state is set by ``.nodeset``, no source stays on Q or QB while a current is measured, and every bench checks at its first point that Q and QB are more than 0.8 VDD apart.
-     - Not built yet (``bitcell:spec:read_current*``, ``bitcell:spec:leakage*``, ``part:bench/read_current``, ``part:bench/leakage``).
+     - The three ``no_nodesets_*`` faults in ``signoff/bitcell.toml`` plant ``tests/faults/no_nodesets.patch``. All three are caught in ``signoff run signoff/bitcell.toml``: read current 0 uA, write trip -1 mV and leakage 1e9 nA. The leakage catch needed the stored-side check described below. ``tests/test_benches_leak.tcl`` also applies the patch to a copy.
    * - R4
      - A whole-sweep measure reads a closed hold butterfly at 0.15 V as 28 mV.
      - high
@@ -46,7 +46,7 @@ Findings
      - A 16x16 pattern run at a 10 ps step takes 385 s, so CI on 2 cores needs over 80 minutes.
      - high
      - The pattern step, cycle count (24 or fewer) and saved nodes come from one measured 16x16 run. Array faults run on the 8x8, the schematic run drops the mismatch samples, and CI logs the wall time of each signoff run.
-     - Not built yet (``part:bench/pattern``, ``array:spec:pattern_16x16*``).
+     - ``make test`` logs the wall time of every sign-off run in ``build/tests/wall_times.log``. The bitcell configuration ran in 77 s on 8 cores with all its faults. The pattern bench is not built yet (``part:bench/pattern``, ``array:spec:pattern_16x16*``).
    * - R7
      - A CLASS BLOCK bitcell LEF and a strap without a LEF fail the lef and drc checks of a row cell.
      - medium
@@ -74,6 +74,13 @@ Findings
      - ``tests/test_sizing.tcl``: the budget model gives 7.2 um2 at a 0.84 um pull-down and fails 8 um2 at 1.26 um. The sizing script chose a 0.50 um pull-down (cell ratio 1.19), and the drawn cell is 1.89 by 3.20 um (6.05 um2 as a row cell, 6.34 um2 over its bounding box). The drawn cell is narrower than the budget's 2.4 um, so a drawn cell with a 1.26 um pull-down would come to about 7.8 um2 and still meet the limit.
 
 The same review also noted two facts that are not faults of the plan. The read-current gain over the standard-Vt twin is about 25 % at 1.4 V but only 15 to 17 % at 1.8 V, so that stretch row is expected to miss at 1.8 V. The kit's sf model file shifts the nfet threshold further than ff does, so the worst read SNM lies at sf.
+
+Later findings
+--------------
+
+The pull-down that the sizing script first chose (0.50 um, cell ratio 1.19) met every read SNM limit but put the stored 0 at up to 0.21 VDD during a read at ff, 125 C. The DC benches refuse any state whose two nodes are less than 0.8 VDD apart, so the write-trip and read-current benches rejected states that the cell really holds. The sizing script now also keeps that split with 0.02 VDD to spare, which sets the pull-down at 0.65 um (cell ratio 1.55).
+
+The first leakage bench checked only that Q and QB were 0.8 VDD apart, not which node was high. Without its nodesets both of its operating points landed in the same state on the extracted netlist, and the bench reported one state twice. It now checks the stored side, so each state must hold the way it was asked.
 
 Second review
 -------------
