@@ -72,3 +72,23 @@ proc harness::report {} {
         puts "RESULT [join $row "\t"]"
     }
 }
+
+# Runs a Magic batch script in folder: the named primitives are sourced and body runs in a new
+# top cell called name. Returns {exit_code output}.
+proc magic_run {folder name primitives body} {
+    set script [file join $folder $name.tcl]
+    set handle [open $script w]
+    foreach primitive $primitives {
+        puts $handle "source [file join $harness::root lib primitives $primitive.tcl]"
+    }
+    puts $handle "drc off"
+    puts $handle "load $name -silent"
+    puts $handle $body
+    close $handle
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set here [pwd]
+    cd $folder
+    set code [catch {exec env SCRIPT=$script magic -dnull -noconsole -rcfile $rc [file join $harness::root tools batch.tcl] < /dev/null 2>@1} output]
+    cd $here
+    return [list $code $output]
+}

@@ -1,26 +1,13 @@
 # Guard ring primitive: closed on every side, clean around a device, refused arguments
 source [file join [file dirname [info script]] harness.tcl]
 
-set magic_rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 set scratch [file join $harness::root build tests guard_ring]
 file mkdir $scratch
 
-# Runs one Magic script body after loading the primitives; returns {exit_code output}
+# Runs one Magic script body with the primitives loaded; returns {exit_code output}
 proc in_magic {name body} {
-    global magic_rc scratch
-    set script [file join $scratch $name.tcl]
-    set handle [open $script w]
-    puts $handle "source [file join $harness::root lib primitives device.tcl]"
-    puts $handle "source [file join $harness::root lib primitives guard_ring.tcl]"
-    puts $handle "drc off"
-    puts $handle "load $name -silent"
-    puts $handle $body
-    close $handle
-    set here [pwd]
-    cd $scratch
-    set code [catch {exec env SCRIPT=$script magic -dnull -noconsole -rcfile $magic_rc [file join $harness::root tools batch.tcl] < /dev/null 2>@1} output]
-    cd $here
-    return [list $code $output]
+    global scratch
+    return [magic_run $scratch $name {device guard_ring} $body]
 }
 
 # Labels on the metal1 ring at the middle of each side, then a band cut through every layer (n-well

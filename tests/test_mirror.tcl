@@ -2,7 +2,6 @@
 source [file join [file dirname [info script]] harness.tcl]
 source [file join $harness::root lib primitives current_mirror.tcl]
 
-set magic_rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 set scratch [file join $harness::root build tests mirror]
 file mkdir $scratch
 
@@ -10,22 +9,10 @@ file mkdir $scratch
 set drawn_ratio 4.0
 set ratio_tolerance 0.2
 
-# Runs one Magic script body after loading the primitives; returns {exit_code output}
+# Runs one Magic script body with the primitives loaded; returns {exit_code output}
 proc in_magic {name body} {
-    global magic_rc scratch
-    set script [file join $scratch $name.tcl]
-    set handle [open $script w]
-    puts $handle "source [file join $harness::root lib primitives current_mirror.tcl]"
-    puts $handle "source [file join $harness::root lib primitives guard_ring.tcl]"
-    puts $handle "drc off"
-    puts $handle "load $name -silent"
-    puts $handle $body
-    close $handle
-    set here [pwd]
-    cd $scratch
-    set code [catch {exec env SCRIPT=$script magic -dnull -noconsole -rcfile $magic_rc [file join $harness::root tools batch.tcl] < /dev/null 2>@1} output]
-    cd $here
-    return [list $code $output]
+    global scratch
+    return [magic_run $scratch $name {current_mirror guard_ring} $body]
 }
 
 # Extracted devices sorted into dummy, ref and out by their nets: a dict of role to {model w l} rows

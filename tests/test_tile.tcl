@@ -1,7 +1,6 @@
 # Tile and dummy_row primitives: pitch, seams and extracted nets, in Magic batch
 source [file join [file dirname [info script]] harness.tcl]
 
-set magic_rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 set library [file join $harness::root build mag]
 set scratch [file join $harness::root build tests tile]
 set cells [file join $scratch cells]
@@ -11,19 +10,8 @@ file mkdir $cells
 # Runs one Magic script body with the primitives loaded, in a top cell of its own; returns the
 # output, or raises an error holding it when the script fails
 proc in_magic {name body} {
-    global magic_rc scratch
-    set script [file join $scratch $name.tcl]
-    set handle [open $script w]
-    puts $handle "source [file join $harness::root lib primitives dummy_row.tcl]"
-    puts $handle "drc off"
-    puts $handle "load $name -silent"
-    puts $handle "snap internal"
-    puts $handle $body
-    close $handle
-    set here [pwd]
-    cd $scratch
-    set code [catch {exec env SCRIPT=$script magic -dnull -noconsole -rcfile $magic_rc [file join $harness::root tools batch.tcl] < /dev/null 2>@1} output]
-    cd $here
+    global scratch
+    lassign [magic_run $scratch $name {dummy_row} "snap internal\n$body"] code output
     if {$code} {
         error $output
     }
@@ -267,7 +255,7 @@ case "demo_tile is built and passes the tile checks" {
     set here [pwd]
     cd $harness::root
     set code [catch {exec env SCRIPT=cells/demo_tile/layout.tcl BUILD=[file join $scratch demo] LIBRARY=$library \
-        magic -dnull -noconsole -rcfile $magic_rc tools/batch.tcl < /dev/null 2>@1} output]
+        magic -dnull -noconsole -rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] tools/batch.tcl < /dev/null 2>@1} output]
     cd $here
     expect {$code == 0} "the layout script ran: [string range $output end-600 end]"
     set block_height [format %.3f [expr {4 * $frame(height)}]]
