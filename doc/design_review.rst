@@ -1,7 +1,7 @@
 Design review
 =============
 
-The bitcell is a 6T SRAM cell on SKY130 with low-Vt access transistors (``nfet_01v8_lvt``) and a standard-Vt latch (``nfet_01v8``, ``pfet_01v8``). It is drawn from our own Magic primitives, tiled into 8x8 and 16x16 arrays with dummy edges and strap columns, and signed off by ``signoff`` over the corners of the specification. The plan was reviewed once before any design work, and every finding led to a change of the plan. No limit was eased. This page tracks each finding of *Design review of the plan* to the test or run that covers it.
+The bitcell is a 6T SRAM cell on SKY130 with low-Vt access transistors (``nfet_01v8_lvt``) and a standard-Vt latch (``nfet_01v8``, ``pfet_01v8``). It is drawn from our own Magic primitives and signed off by ``signoff`` over the corners of the specification. The 8x8 and 16x16 arrays with dummy edges and strap columns are planned and not tiled yet. *Design review of the plan* lists the findings made on the plan before any design work, each with the change it made to the plan, and no limit was eased for any of them. This page tracks each finding to the test or run that covers it.
 
 Where a part is not built yet, the cover column gives the row of ``signoff/pending`` that keeps it open.
 

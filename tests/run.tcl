@@ -1,18 +1,24 @@
 #!/usr/bin/env tclsh
 # Runs every tests/test_*.tcl in its own tclsh and counts the cases.
-# A failing case named in tests/misses is printed as a known miss and does not fail the run.
+# A failing case named in tests/misses (the case's name, a tab, the reason) is printed as a known
+# miss and does not fail the run.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
 set misses {}
-if {[file exists tests/misses]} {
-    set handle [open tests/misses]
+set misses_file [expr {[info exists env(TEST_MISSES)] ? $env(TEST_MISSES) : "tests/misses"}]
+if {[file exists $misses_file]} {
+    set handle [open $misses_file]
     foreach line [split [read $handle] \n] {
-        set line [string trim $line]
-        if {$line ne "" && ![string match "#*" $line]} {
-            lappend misses [lindex $line 0]
+        if {[string trim $line] eq "" || [string match "#*" $line]} {
+            continue
         }
+        if {![regexp {^([^\t]+)\t+\S} $line -> name]} {
+            puts "FAIL $misses_file: the line '$line' is not a case name, a tab and a reason"
+            exit 1
+        }
+        lappend misses [string trim $name]
     }
     close $handle
 }
@@ -21,7 +27,7 @@ set jobs 1
 if {[info exists env(TEST_JOBS)] && [string is integer -strict $env(TEST_JOBS)] && $env(TEST_JOBS) > 0} {
     set jobs $env(TEST_JOBS)
 }
-set files [lsort [glob -nocomplain tests/test_*.tcl]]
+set files [lsort [glob -nocomplain [expr {[info exists env(TEST_FILES_GLOB)] ? $env(TEST_FILES_GLOB) : "tests/test_*.tcl"}]]]
 if {[llength $argv]} {
     set files $argv
 }
@@ -79,7 +85,7 @@ while {[llength $running]} {
 foreach name $misses {
     if {$name ni $seen && [llength $argv] == 0} {
         incr failed
-        puts "FAIL tests/misses names $name, which no test ran"
+        puts "FAIL $misses_file names $name, which no test ran"
     }
 }
 

@@ -589,7 +589,7 @@ case "read currents at ss, 125 C, 1.4 V match the hand figure within 15 %" {
     set figures [printed read_current [simulate [file join [build] read_current.spice] read_start ss 125 1.4]]
     foreach {name model} {iread_ua nfet_01v8_lvt iread_svt_ua nfet_01v8} {
         set hand [expr {1e6 * [hand_read $model ss 125 1.4]}]
-        puts [format "  %s %.2f uA, by hand %.2f uA" $name [dict get $figures $name] $hand]
+        puts [format "  %s %.2f uA, hand figure %.2f uA" $name [dict get $figures $name] $hand]
         expect_near [dict get $figures $name] $hand [expr {0.15 * $hand}] "$name against the hand figure"
     }
     expect_near [dict get $figures iread_ua] 61 3 "iread_ua against the review's 61 uA"

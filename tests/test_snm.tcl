@@ -188,7 +188,7 @@ case "tiny central lobes are not picked" {
     set curve [flat_centre_inverter 1.8 4 0.02]
     expect {[meeting_points $curve $curve] >= 3} "at least three meeting points, so tiny lobes exist"
     set figures [measure $curve $curve]
-    # square from (0, 1.1425) to the outer slope of the first curve, worked by hand
+    # hand calculation: the square from (0, 1.1425) to the outer slope of the first curve
     expect_both $figures snm 657.5 0.5
 }
 

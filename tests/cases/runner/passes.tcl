@@ -1,0 +1,3 @@
+source [file join [file dirname [info script]] .. .. harness.tcl]
+case "one passes" {expect {1 == 1}}
+harness::report

@@ -13,8 +13,18 @@ the specification's corners.
 | `make` | builds every layout, schematic netlist, bench deck and LEF view into `build/`, then runs sign-off |
 | `make test` | runs the project's own tests and every sign-off run that CI needs, and prints `signoff/pending` |
 
-`make characterise` runs the full forms of the benches, with finer steps than CI uses. `make update-lef`
-copies freshly built LEF views over the committed ones in `lef/` after a layout change.
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make characterise` | runs the full forms of the bitcell benches (finer steps than CI) on the extracted netlists and prints the read-current gain table |
+| `make mc SAMPLES=N` | read SNM over N fixed-seed mismatch samples at tt (default 200), with its mean, sigma and mean minus four sigma |
+| `make sizing` | prints the hand-equation sizing of the bitcell; `make sizing WRITE=--write` writes the sizes into `cells/bitcell_dvt/params.tcl` |
+| `make constants` | measures the device constants that the sizing uses again from the kit's models |
+| `make update-lef` | copies freshly built LEF views over the committed ones in `lef/` after a layout change |
+
+The own tests are `tests/test_*.tcl`, run by `tclsh tests/run.tcl` (or `make tests`). A failing case listed in
+`tests/misses` is printed as a known miss and does not fail the run.
 
 ## Tools
 
@@ -46,7 +56,7 @@ project's configurations (`signoff/bitcell.toml` and the others) include them.
 | Path | Contents |
 |---|---|
 | `lib/primitives/` | Magic Tcl layout primitives |
-| `cells/NAME/` | parameters, layout script, schematic and symbol of each cell |
+| `cells/NAME/` | parameters, layout script, schematic and symbol of each cell; `cells/bitcell_dvt/sizing.tcl` sizes the bitcell |
 | `benches/` | xschem testbenches |
 | `lef/` | committed LEF views and the row site |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
