@@ -28,7 +28,7 @@ benches: $(foreach bench,$(BENCHES),$(BUILD)/benches/$(bench).spice $(BUILD)/ben
 
 # Full forms of the benches on the extracted netlists, with the gain table
 characterise: views $(foreach bench,$(BENCHES),$(BUILD)/benches/$(bench)_full.spice)
-	signoff sim signoff/bitcell.toml $(BENCHES) --samples 0 -D form=_full -j $(JOBS) --out $(BUILD)/signoff/characterise >$(BUILD)/logs/characterise.log 2>&1; \
+	signoff sim signoff/bitcell.toml $(BENCHES) $(addprefix svt_,$(TWIN_BENCHES)) --samples 0 -D form=_full -j $(JOBS) --out $(BUILD)/signoff/characterise >$(BUILD)/logs/characterise.log 2>&1; \
 	status=$$?; grep -E '^(row |Not a sign-off)' $(BUILD)/logs/characterise.log; \
 	tclsh tools/gain_table.tcl $(BUILD)/signoff/characterise/spec/values.csv && exit $$status
 
@@ -49,6 +49,14 @@ $(BUILD)/schematic/bitcell_svt.spice: cells/bitcell_svt/bitcell_svt.sch cells/bi
 
 $(BUILD)/schematic/bitcell_strap.spice: cells/bitcell_strap/bitcell_strap.sch cells/bitcell_strap/bitcell_strap.sym
 	@$(call NETLIST,set top_is_subckt 1,^\.subckt bitcell_strap VDD VSS$$)
+
+# The twin's forms of a bench: the same deck with the standard-Vt cell as its device under test
+TWIN_BENCHES := butterfly write_trip leakage
+
+benches: $(foreach bench,$(TWIN_BENCHES),$(BUILD)/benches/svt_$(bench).spice $(BUILD)/benches/svt_$(bench)_full.spice)
+
+$(BUILD)/benches/svt_%.spice: $(BUILD)/benches/%.spice
+	sed -e 's/\<bitcell_dvt\>/bitcell_svt/g' $< > $@.tmp && grep -q '^xdut .* bitcell_svt$$' $@.tmp && mv $@.tmp $@
 
 # CI form and full form of each bench; bench_form picks the steps inside the schematic
 $(BUILD)/benches/%_full.spice: benches/%.sch $(CELL_SOURCES) $(BITCELL_PARAMS)
@@ -161,7 +169,7 @@ schematics: $(BUILD)/schematic/demo_tile.spice
 # ---- sign-off
 
 SIGNOFF_CONFIGS := bitcell primitives
-SCHEMATIC_BENCHES := butterfly write_trip ncurve read_current leakage drv
+SCHEMATIC_BENCHES := $(BENCHES) $(addprefix svt_,$(TWIN_BENCHES))
 TIMED = start=$$(date +%s); $(1); code=$$?; echo "$(2): $$(( $$(date +%s) - start )) s, exit $$code" | tee -a $(BUILD)/tests/wall_times.log; [ $$code -eq 0 ]
 
 signoff: views
