@@ -92,3 +92,18 @@ proc magic_run {folder name primitives body} {
     cd $here
     return [list $code $output]
 }
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Writes text to path and returns the path
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}

@@ -44,19 +44,6 @@ proc build {} {
     return $folder
 }
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # Copy of a netlist with one device widened to width um
 proc widened {name device width} {
     global scratch

@@ -366,18 +366,11 @@ proc build {{sizes start}} {
     return [file join $folder benches]
 }
 
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # A copy of a bench netlist with every match of pattern replaced; each
 # replacement must happen at least once, so that a stale pattern fails
 proc edited {bench name args} {
     global scratch
-    set text [slurp [file join [build] $bench.spice]]
+    set text [read_text [file join [build] $bench.spice]]
     foreach {pattern replacement} $args {
         if {![regsub -all -line $pattern $text $replacement text]} {
             error "$bench.spice holds nothing that matches '$pattern'"
@@ -415,7 +408,7 @@ proc simulate {netlist name corner temp vdd} {
     if {[catch {exec sh -c "cd '$folder' && ngspice -b deck.sp >run.log 2>&1"} message]} {
         error "ngspice failed: $message"
     }
-    set log [slurp [file join $folder run.log]]
+    set log [read_text [file join $folder run.log]]
     if {[regexp -line {^\s*(Error|error:|Fatal).*} $log line]} {
         error "ngspice: $line"
     }
@@ -452,7 +445,7 @@ proc base_trip {} {
 }
 
 case "the read_current netlist holds the cell with low-Vt access and the twin with standard-Vt access" {
-    set text [string map {"\n+" " "} [slurp [file join [build] read_current.spice]]]
+    set text [string map {"\n+" " "} [read_text [file join [build] read_current.spice]]]
     foreach {cell model} {bitcell_dvt nfet_01v8_lvt bitcell_svt nfet_01v8} {
         expect {[regexp "\n\\.subckt $cell BL BLB WL VDD VSS Q QB VPB VNB\n(.*?)\n\\.ends" $text -> body]} "a subcircuit $cell"
         foreach device {MAX1 MAX2} {

@@ -11,28 +11,15 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file delete -force $scratch
 file mkdir $scratch
 
-proc slurp {file} {
-    set handle [open $file]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spill {file text} {
-    set handle [open $file w]
-    puts -nonewline $handle $text
-    close $handle
-    return $file
-}
 
 # A copy of the constants file with one edit, for the refusal cases
 proc damaged {name from to} {
     global constants_file scratch
-    set text [slurp $constants_file]
+    set text [read_text $constants_file]
     if {[string first $from $text] < 0} {
         error "the constants file has no '$from' to damage"
     }
-    return [spill [file join $scratch $name] [string map [list $from $to] $text]]
+    return [write_text [file join $scratch $name] [string map [list $from $to] $text]]
 }
 
 proc cell_sizes {pd_w {ax_l 0.15}} {
@@ -348,9 +335,9 @@ case "a fresh tt measurement repeats the committed constants" {
     set fresh [file join $scratch fresh.tcl]
     lassign [run_in_root tclsh tools/device_constants.tcl -o $fresh -corners tt] code output
     expect {$code == 0} "exit 0, got $code: $output"
-    set committed [slurp $constants_file]
+    set committed [read_text $constants_file]
     set rows 0
-    foreach line [split [slurp $fresh] \n] {
+    foreach line [split [read_text $fresh] \n] {
         if {[string match {set constants(*,tt,*)*} $line] || [string match {set constants(*,sigma_vt)*} $line]} {
             expect {[string first $line $committed] >= 0} "'$line' in the committed file"
             incr rows
@@ -431,9 +418,9 @@ case_error "a limits file without rows fails" {no corner or no spec} {
 # hand equations against ngspice
 set spice_folder [file join $scratch read_disturb]
 file mkdir $spice_folder
-spill [file join $spice_folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+write_text [file join $spice_folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-spill [file join $spice_folder deck.sp] [string map [list @MODELS@ $models] [slurp [file join $harness::root tests cases read_disturb.sp]]]
+write_text [file join $spice_folder deck.sp] [string map [list @MODELS@ $models] [read_text [file join $harness::root tests cases read_disturb.sp]]]
 set here [pwd]
 cd $spice_folder
 set spice_code [catch {exec ngspice -b deck.sp 2>@1} spice_log]
@@ -512,8 +499,8 @@ case "write_params changes the six size lines and nothing else" {
     file copy -force $params_file $copy
     set sizes [dict create pd_w 0.5 pd_l 0.15 pu_w 0.42 pu_l 0.15 ax_w 0.42 ax_l 0.15]
     sizing::write_params $copy $sizes
-    set before [split [slurp $params_file] \n]
-    set after [split [slurp $copy] \n]
+    set before [split [read_text $params_file] \n]
+    set after [split [read_text $copy] \n]
     expect {[llength $before] == [llength $after]} "the same number of lines"
     foreach old $before new $after {
         if {[regexp {^set param\((pd|pu|ax)_(w|l)\) } $old -> device side]} {
@@ -531,14 +518,14 @@ case_error "write_params refuses an off-grid width" {off the 0.005 um grid} {
 }
 
 case_error "write_params fails when a size line is missing" {0 lines setting param\(ax_l\)} {
-    set copy [spill [file join $scratch params_short.tcl] [regsub -line {^set param\(ax_l\).*$} [slurp $params_file] ""]]
+    set copy [write_text [file join $scratch params_short.tcl] [regsub -line {^set param\(ax_l\).*$} [read_text $params_file] ""]]
     sizing::write_params $copy [dict create pd_w 0.5 pd_l 0.15 pu_w 0.42 pu_l 0.15 ax_w 0.42 ax_l 0.15]
 }
 
 case "sizing.tcl --write fills a copy of the parameter file and leaves the real one alone" {
     set copy [file join $scratch params_cli.tcl]
     file copy -force $params_file $copy
-    set original [slurp $params_file]
+    set original [read_text $params_file]
     lassign [run_in_root tclsh cells/bitcell_dvt/sizing.tcl --params $copy --write] code output
     expect {$code == 0} "exit 0, got $code: $output"
     expect {[regexp -line {^cell ratio ([0-9.]+), pull-up ratio ([0-9.]+)$} $output -> cr pr]} "the ratios in: $output"
@@ -546,7 +533,7 @@ case "sizing.tcl --write fills a copy of the parameter file and leaves the real 
     expect {[regexp -line {^read SNM \(mV\), worst +(\d+) +(\d+) } $output -> snm needed] && $snm >= $needed} "read SNM at its need: $output"
     array set param [sizing::read_array $copy param]
     expect {abs($param(pd_w) - 0.42 * $cr) < 0.003} "pd_w $param(pd_w) for a cell ratio of $cr"
-    expect {[slurp $params_file] eq $original} "the real params.tcl unchanged"
+    expect {[read_text $params_file] eq $original} "the real params.tcl unchanged"
 }
 
 file delete -force $scratch
