@@ -107,3 +107,16 @@ proc write_text {path text} {
     close $handle
     return $path
 }
+
+# Magic lines that run full DRC on the top cell and print each broken rule as RULE, then DRC_DONE
+set harness::full_drc {
+    select top cell
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    foreach {why boxes} [drc listall why] {
+        puts "RULE $why"
+    }
+    puts DRC_DONE
+}

@@ -70,16 +70,7 @@ proc ring_nets {name type cuts} {
 
 # Rule names that full DRC reports for the cell drawn by body
 proc drc_rules {name body} {
-    lassign [in_magic $name "$body
-        select top cell
-        drc style drc(full)
-        drc on
-        drc check
-        drc catchup
-        foreach {why boxes} \[drc listall why\] {
-            puts \"RULE \$why\"
-        }
-        puts DRC_DONE"] code output
+    lassign [in_magic $name "$body\n$harness::full_drc"] code output
     if {$code || ![string match *DRC_DONE* $output]} {
         error "magic failed: [string range $output end-400 end]"
     }

@@ -95,15 +95,7 @@ foreach {model w l reference output type} {
         lassign [in_magic $name "
             set mirror \[current_mirror $model $w $l $reference $output\]
             guard_ring $type \[dict get \$mirror box\] 0.3
-            select top cell
-            drc style drc(full)
-            drc on
-            drc check
-            drc catchup
-            foreach {why boxes} \[drc listall why\] {
-                puts \"RULE \$why\"
-            }
-            puts DRC_DONE"] code output
+            $harness::full_drc"] code output
         expect {$code == 0 && [string match *DRC_DONE* $output]} "magic ran: [string range $output end-300 end]"
         set rules [regexp -all -line -inline {^RULE .*$} $output]
         expect {$rules eq ""} "no rule broken, got $rules"
