@@ -166,9 +166,33 @@ $(BUILD)/schematic/demo_tile.spice: cells/demo_tile/schematic.tcl cells/demo_til
 layouts: $(BUILD)/gds/demo_tile.gds
 schematics: $(BUILD)/schematic/demo_tile.spice
 
+# ---- arrays: layout, schematic netlist, LEF and extracted netlist
+
+ARRAY_CELLS := array_8x8 array_16x16
+ARRAY_LIBRARY := $(foreach cell,bitcell_dvt bitcell_strap $(DUMMY_CELLS),$(BUILD)/gds/$(cell).gds) $(BUILD)/mag/bitcell_dvt_frame.tcl
+
+layouts: $(foreach cell,$(ARRAY_CELLS),$(BUILD)/gds/$(cell).gds)
+schematics: $(foreach cell,$(ARRAY_CELLS),$(BUILD)/schematic/$(cell).spice)
+lefs: $(foreach cell,$(ARRAY_CELLS),$(BUILD)/lef/$(cell).lef)
+extracted: $(foreach cell,$(ARRAY_CELLS),$(BUILD)/extracted/$(cell).spice)
+
+$(BUILD)/gds/array_%.gds: arrays/build.tcl arrays/params.tcl $(ARRAY_LIBRARY) $(PRIMITIVES)
+	$(call RUN_MAGIC,arrays/build.tcl,layout_array_$*,ARRAY=array_$* BUILD=$(BUILD))
+
+$(BUILD)/schematic/array_%.spice: arrays/array_%.sch arrays/array_%.sym $(CELL_SOURCES) $(BITCELL_PARAMS)
+	@$(call NETLIST,set top_is_subckt 1; source $(BITCELL_PARAMS),^\.subckt array_$* WL0 )
+
+# Pins on their top layer only, so that no router reaches the word-line landings inside the array
+$(BUILD)/lef/array_%.lef: $(BUILD)/gds/array_%.gds tools/lef.tcl
+	$(call RUN_MAGIC,tools/lef.tcl,lef_array_$*,CELL=array_$* CLASS=BLOCK LEF_OPTIONS=-toplayer)
+
+# One extraction writes both arrays' netlists
+$(foreach cell,$(ARRAY_CELLS),$(BUILD)/extracted/$(cell).spice) &: $(foreach cell,$(ARRAY_CELLS),$(BUILD)/gds/$(cell).gds $(BUILD)/schematic/$(cell).spice) $(BUILD)/schematic/bitcell_dvt.spice $(BUILD)/schematic/bitcell_strap.spice signoff/array.toml
+	signoff extract signoff/array.toml >$(BUILD)/logs/extract_array.log 2>&1 || { cat $(BUILD)/logs/extract_array.log; exit 1; }
+
 # ---- sign-off
 
-SIGNOFF_CONFIGS := bitcell primitives
+SIGNOFF_CONFIGS := bitcell primitives array
 SCHEMATIC_BENCHES := $(BENCHES) $(addprefix svt_,$(TWIN_BENCHES))
 TIMED = start=$$(date +%s); $(1); code=$$?; echo "$(2): $$(( $$(date +%s) - start )) s, exit $$code" | tee -a $(BUILD)/tests/wall_times.log; [ $$code -eq 0 ]
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The bitcell is a 6T SRAM cell on SKY130 with low-Vt access transistors (``nfet_01v8_lvt``) and a standard-Vt latch (``nfet_01v8``, ``pfet_01v8``). It is drawn from our own Magic primitives and signed off by ``signoff`` over the corners of the specification. The 8x8 and 16x16 arrays with dummy edges and strap columns are planned and not tiled yet. *Design review of the plan* lists the findings made on the plan before any design work, each with the change it made to the plan, and no limit was eased for any of them. This page tracks each finding to the test or run that covers it.
+The bitcell is a 6T SRAM cell on SKY130 with low-Vt access transistors (``nfet_01v8_lvt``) and a standard-Vt latch (``nfet_01v8``, ``pfet_01v8``). It is drawn from our own Magic primitives and signed off by ``signoff`` over the corners of the specification. The 8x8 and 16x16 arrays are tiled from it with dummy edges, strap columns and a p-tap guard ring, and pass DRC, LVS, RC extraction and LEF. *Design review of the plan* lists the findings made on the plan before any design work (R1 to R11) and on the array plan once the cell was drawn (R12 to R15), each with the change it made to the plan, and no limit was eased for any of them. This page tracks each finding to the test or run that covers it.
 
 Where a part is not built yet, the cover column gives the row of ``signoff/pending`` that keeps it open.
 
@@ -21,7 +21,7 @@ Findings
      - A dummy row with tied bitlines holds BL0 at VDD, so every read split is 0 V. Tied gates in a dummy column hold every word line low.
      - high
      - A dummy row ties only its own WL to VSS and a dummy column only its own bitlines to VDD. Both pass the other lines through, and the dummies are in the array schematic.
-     - The dummy cells and the tiler are built: ``tests/test_tile.tcl`` fails a tile whose dummy row has its bitlines tied to VDD (supply-merge check), and ``demo_tile`` (live cells in a dummy ring) passes LVS in ``signoff run signoff/primitives.toml``. The arrays themselves are not built yet (``array:lvs``, ``part:array/8x8``).
+     - Every array build extracts the tile and fails if a bitline or word line shares a net with a supply. ``tests/test_tile.tcl`` fails a tile whose dummy row has its bitlines tied to VDD, a dummy row cell in a live row and a dummy column cell in a live column. Both arrays pass LVS with every dummy in the schematic in ``signoff run signoff/array.toml`` (600 devices in the 8x8, 1944 in the 16x16). The pattern run at tt is not built yet (``part:bench/pattern``).
    * - R2
      - With Q = 0 stored, the BL sweep never flips the cell, so all 10 write_trip runs are void.
      - high
@@ -61,7 +61,7 @@ Findings
      - A strap that loses its taps is hidden by the strap one cell height away, and the p-tap guard ring reaches every n-diffusion of the 8x8.
      - medium
      - The 8x8 entry replaces every strap of one column with a tapless filler (LU.3). The 16x16 entry removes the p-taps of the middle strap column (LU.2). Each narrows ``fails`` to its latch-up item, and the guard ring is not claimed as required.
-     - Not built yet (``array:faults``, ``part:fault/tap_removed``).
+     - ``strap_ntap_removed`` (8x8, first strap column) and ``strap_ptap_removed`` (16x16, middle strap column) are caught in ``signoff run signoff/array.toml``. signoff's DRC items are cells, so ``fails`` names the cell (``drc:array_8x8``, ``drc:array_16x16``). ``tests/test_array.tcl`` applies each patch to a copy and shows that Magic's full style then breaks only LU.3 (70 markers) or only LU.2 (320 markers). Neither removal is hidden by the ring or by a neighbouring strap.
    * - R10
      - At ss and 1.4 V the far column splits 33 to 40 mV 0.2 ns after the WL edge, against 482 to 596 mV on a C-only netlist.
      - medium
@@ -72,8 +72,28 @@ Findings
      - medium
      - The sizing script picks the smallest cell ratio that meets read SNM and the four-sigma stretch with a stated margin. The area is budgeted as the cell width times the stack plus the pull-down width.
      - ``tests/test_sizing.tcl``: the budget model gives 7.2 um2 at a 0.84 um pull-down and fails 8 um2 at 1.26 um. The sizing script chose a 0.50 um pull-down (cell ratio 1.19), and the drawn cell is 1.89 by 3.20 um (6.05 um2 as a row cell, 6.34 um2 over its bounding box). The drawn cell is narrower than the budget's 2.4 um, so a drawn cell with a 1.26 um pull-down would come to about 7.8 um2 and still meet the limit.
+   * - R12
+     - With the word-line poly of row 0 opened mid-row, the far word-line node never crosses 0.7 V, and a failed measure voids the run, so neither array fault is caught.
+     - high
+     - Every figure of the pattern bench comes from the ports, with the bitlines sampled at the sense time. The word-line delays move to a separate bench on the clean arrays, and the open is planted in a corner word's row.
+     - Not built yet (``part:bench/pattern``, ``part:fault/wl_poly_open``, ``part:fault/bl_blb_short``).
+   * - R13
+     - A 16x16 pattern run at 24 cycles and 30 ps takes about 850 s, so CI on 2 cores needs about 140 minutes.
+     - high
+     - The step, cycle count and solver are fixed from one measured 16x16 run on the extracted netlist, with the faults on the 8x8.
+     - The pattern run is not built yet (``array:spec:pattern_16x16*``). The layout part of the 16x16 is cheap: one DRC of the 16x16 (Magic's full style and the kit's KLayout deck, ``signoff run --only drc`` on a configuration holding the 16x16 alone) took 6.0 s held to one core (``taskset -c 0``, ``-j 1``) and 4.9 s on all 8 cores, and its RC extraction (``--only pex``) 8.0 s and 8.5 s. These were timed on the work tree of this change on top of commit 7ac14f8, with other jobs loading the machine (load average about 2). The whole ``signoff run signoff/array.toml`` with both arrays and both tap faults took 27 s on 8 cores.
+   * - R14
+     - The extracted word line holds only wiring capacitance, so 0.38 R C from it is 3.8 times below the simulated far-end delay.
+     - medium
+     - The word-line capacitance is split into wiring, checked against the extracted capacitors, and effective gate capacitance, checked against a hand figure from the gate area. The bitline has the same split.
+     - The second figures of the arrays are not written yet.
+   * - R15
+     - A dummy row tiled on its own pitch is 1.89 um short of a strapped 8-column row and lands its bitlines 5 nm onto the live ones.
+     - medium
+     - The dummy rows, corners and strap slots are placed in the same ``tile`` call as the live rows, with a pitch for each column.
+     - ``arrays/build.tcl`` tiles each array in one call. The tiler reads every placed cell back from Magic and requires each seam to be an exact abutment. ``tests/test_tile.tcl`` fails a dummy row one cell short (at the bottom and at the top), a dummy cell in a strap slot, a bitline 5 nm off across a seam, and a cell moved one grid step after placement. Both arrays pass DRC and LVS.
 
-The same review also noted two facts that are not faults of the plan. The read-current gain over the standard-Vt twin is about 25 % at 1.4 V but only 15 to 17 % at 1.8 V, so that stretch row is expected to miss at 1.8 V. The kit's sf model file shifts the nfet threshold further than ff does, so the worst read SNM lies at sf.
+The review of the plan also noted two facts that are not faults of it. The read-current gain over the standard-Vt twin is about 25 % at 1.4 V but only 15 to 17 % at 1.8 V, so that stretch row is expected to miss at 1.8 V. The kit's sf model file shifts the nfet threshold further than ff does, so the worst read SNM lies at sf.
 
 Later findings
 --------------

@@ -358,25 +358,155 @@ case "a stray file named like a curve fails" {
     post_fails $folder {not named drv_MV}
 }
 
-# DRV bench against the butterfly bench
+# Interpolated crossing
 
-proc hold_snm {label vdd} {
-    set folder [simulate $label [list ".include [file join [build] benches butterfly.spice]"] tt 27 $vdd]
-    set hold [dict get [snm::butterfly $folder] hold]
-    puts "  butterfly at $vdd V: [dict get $hold q0] V and [dict get $hold q1] V"
-    return $hold
+case "the crossing is interpolated between the last open step and the first closed one" {
+    expect_near [drv::crossing {{180 6.0} {170 2.0} {160 -2.0} {150 -5.0}}] 165.0 1e-9 "crossing"
+    expect_near [drv::crossing {{170 0.2} {160 -4.2}}] [expr {170 - 10 * 0.2 / 4.4}] 1e-9 "crossing near the open step"
 }
 
-case "drv at tt, 27 C agrees with the hold butterfly at that supply" {
+case "the crossing does not depend on the order of the steps" {
+    set steps {{180 6.0} {170 1.0} {160 -3.0}}
+    expect_near [drv::crossing $steps] 167.5 1e-9 "crossing, highest first"
+    expect_near [drv::crossing [lreverse $steps]] 167.5 1e-9 "crossing, lowest first"
+    expect_near [drv::crossing {{160 -3.0} {180 6.0} {170 1.0}}] 167.5 1e-9 "crossing, mixed"
+}
+
+case "a step at exactly zero is the crossing" {
+    expect_near [drv::crossing {{170 2.0} {160 0.0}}] 160.0 1e-9 "crossing"
+}
+
+case "the walk prints the interpolated crossing between drv_mv and the step below" {
+    set folder [write_steps walk_zero {300 4 290 2 280 1.05 270 0.95 260 2}]
+    set open [expr {1000 * [dict get [drv::butterfly $folder 280] snm]}]
+    set closed [expr {1000 * [dict get [drv::butterfly $folder 270] snm]}]
+    lassign [post $folder] code output
+    expect {$code == 0} "exit 0, got $code: $output"
+    expect {[regexp -line {^drv_zero_mv = (\S+)$} $output -> zero]} "a drv_zero_mv line, got '$output'"
+    expect_near $zero [expr {280 - 10 * $open / ($open - $closed)}] 0.01 "drv_zero_mv"
+}
+
+case_error "a crossing with no closed step fails" {still open at the lowest step \(160 mV\)} {
+    drv::crossing {{170 2.0} {160 0.5}}
+}
+
+case_error "a crossing closed at the top step fails" {already closed at the top step \(170 mV\)} {
+    drv::crossing {{170 -0.1} {160 -2.0}}
+}
+
+case_error "a crossing over a missing step fails" {jump from 170 mV to 150 mV} {
+    drv::crossing {{170 2.0} {150 -2.0}}
+}
+
+case_error "a crossing over a repeated step fails" {jump from 170 mV to 170 mV} {
+    drv::crossing {{170 2.0} {170 1.0} {160 -2.0}}
+}
+
+case_error "a garbled hold SNM fails the crossing" {not a finite number} {
+    drv::crossing {{170 2.0x} {160 -2.0}}
+}
+
+case_error "a NaN hold SNM fails the crossing" {not a finite number} {
+    drv::crossing {{170 2.0} {160 nan}}
+}
+
+case_error "a step without its hold SNM fails the crossing" {not a supply and a hold SNM} {
+    drv::crossing {{170 2.0} {160}}
+}
+
+# DRV bench against the butterfly bench
+
+# The two crossings in mV must lie within one supply step of each other
+proc crossings_agree {drv_zero butterfly_zero} {
+    foreach value [list $drv_zero $butterfly_zero] {
+        if {![string is double -strict $value] || [catch {expr {abs($value) < 1e6}} finite] || !$finite} {
+            error "crossing '$value' is not a finite number"
+        }
+    }
+    set apart [expr {abs($drv_zero - $butterfly_zero)}]
+    if {$apart > $drv::step} {
+        error [format "the drv crossing %.2f mV and the butterfly crossing %.2f mV are %.2f mV apart, more than one %d mV step" \
+            $drv_zero $butterfly_zero $apart $drv::step]
+    }
+    return $apart
+}
+
+case "crossings 9.9 mV apart agree, either order" {
+    crossings_agree 170.0 160.1
+    crossings_agree 160.1 170.0
+}
+
+case_error "crossings 10.1 mV apart fail with the drv crossing above" {10.10 mV apart} {
+    crossings_agree 170.0 159.9
+}
+
+case_error "crossings 10.1 mV apart fail with the drv crossing below" {10.10 mV apart} {
+    crossings_agree 159.9 170.0
+}
+
+case_error "a garbled crossing fails the comparison" {not a finite number} {
+    crossings_agree 169.5 {}
+}
+
+proc hold_snm {label millivolts} {
+    set vdd [expr {$millivolts / 1000.0}]
+    set folder [simulate $label [list ".include [file join [build] benches butterfly.spice]"] tt 27 $vdd]
+    set hold [dict get [snm::butterfly $folder] hold]
+    puts "  butterfly at $millivolts mV: [dict get $hold q0] V and [dict get $hold q1] V"
+    return [expr {1000.0 * [dict get $hold snm]}]
+}
+
+# Butterfly runs one step apart from drv_mv down, with up to two more steps above
+# or below while no open step sits above a closed one; returns the crossing in mV.
+# measure is called with a label and a supply in mV and gives the hold SNM in mV.
+proc butterfly_crossing {millivolts {measure hold_snm}} {
+    set steps {}
+    foreach supply [list $millivolts [expr {$millivolts - $drv::step}]] {
+        lappend steps [list $supply [{*}$measure butterfly_$supply $supply]]
+    }
+    for {set extra 0} {$extra < 2} {incr extra} {
+        set steps [lsort -real -decreasing -index 0 $steps]
+        if {[lindex $steps 0 1] <= 0} {
+            set supply [expr {[lindex $steps 0 0] + $drv::step}]
+        } elseif {[lindex $steps end 1] > 0} {
+            set supply [expr {[lindex $steps end 0] - $drv::step}]
+        } else {
+            break
+        }
+        lappend steps [list $supply [{*}$measure butterfly_$supply $supply]]
+    }
+    return [drv::crossing $steps]
+}
+
+# Hold SNM in mV of a straight line through zero at the given supply
+proc straight {zero label millivolts} {
+    return [expr {0.4 * ($millivolts - $zero)}]
+}
+
+case "the butterfly steps reach a crossing up to two steps from the first pair" {
+    foreach zero {163.0 175.0 185.0 145.0} {
+        expect_near [butterfly_crossing 170 [list straight $zero]] $zero 1e-9 "crossing at $zero mV"
+    }
+}
+
+case_error "a butterfly crossing three steps above drv_mv fails" {already closed at the top step \(190 mV\)} {
+    butterfly_crossing 170 {straight 195.0}
+}
+
+case_error "a butterfly crossing three steps below the first pair fails" {still open at the lowest step \(140 mV\)} {
+    butterfly_crossing 170 {straight 135.0}
+}
+
+case "the drv crossing at tt, 27 C agrees with the hold butterfly's within one step" {
     set folder [simulate drv [list ".include [file join [build] benches drv.spice]"] tt 27 1.8]
     lassign [post $folder] code output
     expect {$code == 0} "exit 0, got $code: $output"
     expect {[regexp -line {^drv_mv = ([0-9]+)$} $output -> millivolts]} "a drv_mv line, got '$output'"
-    puts "  drv_mv = $millivolts"
-    set above [hold_snm butterfly_at_drv [expr {$millivolts / 1000.0}]]
-    set below [hold_snm butterfly_below_drv [expr {($millivolts - 10) / 1000.0}]]
-    expect {[dict get $above q0] > 0 && [dict get $above q1] > 0} "both lobes open at drv_mv"
-    expect {[dict get $below q0] <= 0 || [dict get $below q1] <= 0} "a lobe closed 10 mV below drv_mv"
+    expect {[regexp -line {^drv_snm_mv = (\S+)$} $output -> snm]} "a drv_snm_mv line, got '$output'"
+    expect {[regexp -line {^drv_zero_mv = (\S+)$} $output -> drv_zero]} "a drv_zero_mv line, got '$output'"
+    puts "  drv_mv = $millivolts, drv_snm_mv = $snm, drv_zero_mv = $drv_zero"
+    set butterfly_zero [butterfly_crossing $millivolts]
+    puts [format "  butterfly crossing %.2f mV, %.2f mV from the drv crossing" $butterfly_zero [crossings_agree $drv_zero $butterfly_zero]]
 }
 
 file delete -force $scratch

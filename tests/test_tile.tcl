@@ -29,6 +29,17 @@ proc tiled {name grid columns rows args} {
     return [in_magic_result $name [list tile $grid $columns $rows -library [list $cells $library] -scratch [file join $scratch extract $name] {*}$args]]
 }
 
+# A tile call in Magic, then a change to the placed cells and the read-back check run again
+proc changed_after {name grid columns rows flips change} {
+    global library cells scratch
+    set arguments [list $grid $columns $rows -flips $flips -library [list $cells $library] -scratch [file join $scratch extract $name]]
+    return [in_magic $name "[list set arguments $arguments]
+        tile {*}\$arguments
+        units internal
+        $change
+        tile::check_placed \[tile::plan {*}\$arguments\]"]
+}
+
 proc result_of {output} {
     if {![regexp -line {^RESULT_DICT (.*)$} $output -> found]} {
         error "no result in: [string range $output end-400 end]"
@@ -37,14 +48,14 @@ proc result_of {output} {
 }
 
 # Test cells, drawn once: a strap-sized cell whose VSS rail stops short of both ends, one with no
-# word-line poly, a bitcell-sized cell whose bitlines stop short of both ends, and a dummy row cell
-# whose bitlines are tied to VDD
+# word-line poly, bitcell-sized cells whose bitlines stop short of both ends or run their full height
+# shifted along x, and a dummy row cell whose bitlines are tied to VDD
 source [file join $library bitcell_dvt_frame.tcl]
 set strap [format %.3f [expr {$frame(width) / 2.0}]]
 file copy -force [file join $library bitcell_dummy_row.mag] [file join $cells tied_dummy_row.mag]
 set setup [subst -nocommands {
     proc u {value} { return [prim::units \$value test] }
-    proc draw {name width rails poly bitlines} {
+    proc draw {name width rails poly bitlines {shift 0}} {
         load \$name -silent
         snap internal
         lassign [list $frame(vdd)] vdd_low vdd_high
@@ -58,8 +69,10 @@ set setup [subst -nocommands {
         }
         if {\$bitlines ne ""} {
             foreach {low high} [list $frame(bitlines)] net {BL BLB} {
-                prim::paint_box m2 [u \$low] [u \$bitlines] [u \$high] [expr {[u $frame(height)] - [u \$bitlines]}]
-                prim::label_box \$net metal2 [u \$low] [u \$bitlines] [u \$high] [expr {[u $frame(height)] - [u \$bitlines]}]
+                set x0 [expr {[u \$low] + [u \$shift]}]
+                set x1 [expr {[u \$high] + [u \$shift]}]
+                prim::paint_box m2 \$x0 [u \$bitlines] \$x1 [expr {[u $frame(height)] - [u \$bitlines]}]
+                prim::label_box \$net metal2 \$x0 [u \$bitlines] \$x1 [expr {[u $frame(height)] - [u \$bitlines]}]
             }
         }
         property FIXED_BBOX "0 0 [u \$width] [u $frame(height)]"
@@ -68,6 +81,9 @@ set setup [subst -nocommands {
     draw rail_cut $strap 0.1 1 ""
     draw no_poly $strap 0 0 ""
     draw short_bitlines $frame(width) 0 1 0.1
+    draw right_bitlines $frame(width) 0 1 0 0.005
+    draw left_bitlines $frame(width) 0 1 0 -0.005
+    draw edge_bitlines $frame(width) 0 1 0 0.255
 
     load [file join $cells tied_dummy_row]
     snap internal
@@ -181,6 +197,75 @@ case_error "a second tile under the same name fails" {already holds an instance 
     }]
 }
 
+# Placed cells read back from Magic
+set bitcells {{bitcell_dvt bitcell_dvt} {bitcell_dvt bitcell_dvt}}
+case "an untouched tile passes the read-back called again" {
+    global bitcells
+    changed_after untouched $bitcells $frame(width) $frame(height) {plain mirror} {}
+}
+
+foreach {label instance move pattern} {
+    "right" tile_0_1 {move right 1} {bitcell_dvt \(row 0, column 1\) as tile_0_1 is placed at x 1.895..3.785 y 0.000..3.350 um, 0.005 um right of its slot at x 1.890..3.780 y 0.000..3.350 um}
+    "left" tile_0_1 {move left 1} {tile_0_1 is placed at x 1.885..3.775 y 0.000..3.350 um, 0.005 um left of its slot}
+    "up, mirrored row" tile_1_0 {move up 1} {bitcell_dvt \(row 1, column 0\) as tile_1_0 is placed at x 0.000..1.890 y 3.355..6.705 um, 0.005 um above its slot at x 0.000..1.890 y 3.350..6.700 um}
+    "down, mirrored row" tile_1_0 {move down 1} {tile_1_0 is placed at x 0.000..1.890 y 3.345..6.695 um, 0.005 um below its slot}
+} {
+    case_error "a cell moved one grid step $label after placement fails the read-back" "cells off their pitch as read back from Magic:.*$pattern" {
+        global bitcells
+        changed_after moved_[incr step] $bitcells $frame(width) $frame(height) {plain mirror} "select cell $instance\n$move"
+    }
+}
+
+case_error "a cell flipped in place after placement fails the read-back" {tile_0_1 is turned 0h where its slot asks for 0} {
+    global bitcells
+    changed_after sideways $bitcells $frame(width) $frame(height) {plain mirror} "select cell tile_0_1\nsideways"
+}
+
+case_error "a mirrored cell turned upright after placement fails the read-back" {tile_1_1 is turned 0 where its slot asks for 180h} {
+    global bitcells
+    changed_after upright $bitcells $frame(width) $frame(height) {plain mirror} "select cell tile_1_1\nupsidedown"
+}
+
+case_error "a cell deleted after placement fails the read-back" {bitcell_dvt \(row 0, column 0\) is not in deleted as tile_0_0} {
+    global bitcells
+    changed_after deleted $bitcells $frame(width) $frame(height) {plain mirror} "select cell tile_0_0\ndelete"
+}
+
+case_error "a cell that Magic renames on placement fails the read-back" {no_poly \(row 0, column 1\) as tile_0_1 holds cell 'no_poly_a' read from .*/no_poly, not no_poly} {
+    # The edit cell carries the name of a tiled cell, so getcell loads the tiled one under another name
+    tiled no_poly {{bitcell_dvt no_poly}} [list $frame(width) $strap] $frame(height)
+}
+
+case_error "the read-back with a garbled plan fails" {check_placed needs a plan from tile::plan} {
+    in_magic garbled_plan {tile::check_placed {slots}}
+}
+
+case_error "the read-back with a plan for another tile fails" {bitcell_dvt \(row 0, column 0\) is not in other_plan as other_0_0} {
+    global library
+    in_magic other_plan [string map [list @L [list $library] @W $frame(width) @H $frame(height)] {
+        tile {{bitcell_dvt}} @W @H -library @L -scratch extract/other_plan
+        tile::check_placed [tile::plan {{bitcell_dvt}} @W @H -library @L -name other]
+    }]
+}
+
+case "a tile call made in microns is placed on its slots and leaves the units in microns" {
+    global library scratch
+    set output [in_magic microns [string map [list @L [list $library] @S [file join $scratch extract microns] @W $frame(width) @H $frame(height)] {
+        units microns
+        set placed [tile {{bitcell_dvt bitcell_dvt}} @W @H -library @L -scratch @S]
+        puts "UNITS [units]"
+        units internal
+        puts "ABUTMENT [instance list abutment tile_0_1]"
+        puts "RESULT_DICT $placed"
+    }]]
+    set found [lsearch -inline -index 0 [dict get [result_of $output] instances] tile_0_1]
+    expect {$found eq [list tile_0_1 bitcell_dvt 0 1 0 $frame(width) 0.000]} "tile_0_1 at x $frame(width), got $found"
+    set width [expr {round($frame(width) / 0.005)}]
+    set height [expr {round($frame(height) / 0.005)}]
+    expect {[regexp -line "^ABUTMENT $width 0 [expr {2 * $width}] $height\$" $output]} "tile_0_1 in Magic at $width 0 in 5 nm steps: [string range $output end-300 end]"
+    expect {[regexp -line {^UNITS microns} $output]} "units left in microns"
+}
+
 # Seams
 set vss_span [join $frame(vss) ..]
 case_error "a rail stopping short of the seam fails, cut cell on the right" "metal1 \\(VSS\\) of bitcell_dvt \\(row 0, column 0\\) at y $vss_span um meets nothing on its right seam with rail_cut" {
@@ -192,7 +277,7 @@ case_error "a rail stopping short of the seam fails, cut cell on the left" "meta
 }
 
 case_error "a word line with no poly beyond the seam fails" {poly of bitcell_dvt \(row 0, column 0\) at y 0.420..0.570 um meets nothing on its right seam with no_poly} {
-    tiled no_poly {{bitcell_dvt no_poly}} [list $frame(width) $strap] $frame(height)
+    tiled no_poly_seam {{bitcell_dvt no_poly}} [list $frame(width) $strap] $frame(height)
 }
 
 case_error "bitlines stopping short of the seam above fail" {metal2 \(BL\) of bitcell_dvt \(row 0, column 0\) at x 0.215..0.475 um meets nothing on its top seam with short_bitlines} {
@@ -201,6 +286,24 @@ case_error "bitlines stopping short of the seam above fail" {metal2 \(BL\) of bi
 
 case_error "bitlines stopping short of the seam below fail" {metal2 \(BLB\) of bitcell_dvt \(row 1, column 0\) at x 1.415..1.675 um meets nothing on its bottom seam with short_bitlines} {
     tiled bitlines_below {{short_bitlines} {bitcell_dvt}} $frame(width) $frame(height) -flips {plain mirror}
+}
+
+# Exact abutment of carrying layers
+foreach {label grid flips pattern} {
+    "shifted right above a bitcell" {{bitcell_dvt} {right_bitlines}} {plain plain}
+        {metal2 \(BL\) of bitcell_dvt \(row 0, column 0\) at x 0.215..0.475 um meets x 0.220..0.480 um on its top seam with right_bitlines \(row 1, column 0\), which is not an exact abutment}
+    "shifted right below a bitcell" {{right_bitlines} {bitcell_dvt}} {plain mirror}
+        {metal2 \(BLB\) of bitcell_dvt \(row 1, column 0\) at x 1.415..1.675 um meets x 1.420..1.680 um on its bottom seam with right_bitlines \(row 0, column 0\), which is not an exact abutment}
+    "shifted left above a bitcell" {{bitcell_dvt} {left_bitlines}} {plain plain}
+        {metal2 \(BL\) of left_bitlines \(row 1, column 0\) at x 0.210..0.470 um meets x 0.215..0.475 um on its bottom seam with bitcell_dvt}
+    "shifted left below a bitcell" {{left_bitlines} {bitcell_dvt}} {plain mirror}
+        {metal2 \(BLB\) of left_bitlines \(row 0, column 0\) at x 1.410..1.670 um meets x 1.415..1.675 um on its top seam with bitcell_dvt}
+    "overlapping a bitcell's bitline by 5 nm at its edge" {{bitcell_dvt} {edge_bitlines}} {plain plain}
+        {metal2 \(BL\) of bitcell_dvt \(row 0, column 0\) at x 0.215..0.475 um meets x 0.470..0.730 um on its top seam with edge_bitlines}
+} {
+    case_error "bitlines $label fail the exact abutment" $pattern {
+        tiled seam_[incr step] $grid $frame(width) $frame(height) -flips $flips
+    }
 }
 
 # Nets after extraction
@@ -247,6 +350,60 @@ foreach {label arguments pattern} {
 
 case_error "dummy_row with a garbled flip fails" {neither plain nor mirror} {
     in_magic dummy_flip "dummy_row row 1 $frame(width) $frame(height) -flip upside -library $library"
+}
+
+# Dummy rows in the same tile call as strapped live rows
+set live {bitcell_strap bitcell_dummy_col bitcell_dvt bitcell_dvt bitcell_dummy_col bitcell_strap}
+set live_pitches [list $strap $frame(width) $frame(width) $frame(width) $frame(width) $strap]
+set ring {bitcell_strap bitcell_dummy_corner bitcell_dummy_row bitcell_dummy_row bitcell_dummy_corner bitcell_strap}
+
+case "dummy rows carrying the strap slots pass above and below a live row" {
+    global ring live live_pitches
+    tiled strapped_ring [list $ring $live $ring] $live_pitches $frame(height) -flips {plain mirror plain}
+}
+
+case "the 16x16 grid of 378 cells with its dummy ring passes, read back in under 5 s" {
+    global library scratch strap
+    set grid {}
+    set flips {}
+    for {set r 0} {$r < 18} {incr r} {
+        if {$r == 0 || $r == 17} {
+            lassign {bitcell_dummy_row bitcell_dummy_corner} middle side
+        } else {
+            lassign {bitcell_dvt bitcell_dummy_col} middle side
+        }
+        set eight [lrepeat 8 $middle]
+        lappend grid [list bitcell_strap $side {*}$eight bitcell_strap {*}$eight $side bitcell_strap]
+        lappend flips [expr {$r % 2 ? "mirror" : "plain"}]
+    }
+    set pitches [list $strap $frame(width) {*}[lrepeat 8 $frame(width)] $strap {*}[lrepeat 8 $frame(width)] $frame(width) $strap]
+    set arguments [list $grid $pitches $frame(height) -flips $flips -library $library -name cell -scratch [file join $scratch extract array_16x16]]
+    set output [in_magic array_16x16 "[list set arguments $arguments]
+        set placed \[tile {*}\$arguments\]
+        puts \"COUNT \[llength \[dict get \$placed instances\]\]\"
+        puts \"READBACK \[time {tile::check_placed \[tile::plan {*}\$arguments\]}\]\""]
+    expect {[regexp -line {^COUNT 378$} $output]} "378 instances: [string range $output end-300 end]"
+    expect {[regexp -line {^READBACK (\d+) microseconds} $output -> took] && $took < 5e6} "a read-back under 5 s: [string range $output end-300 end]"
+}
+
+foreach {label grid pattern} [list \
+    "at the bottom" [list [lrange $ring 1 end] $live] {every row must hold the same number of cells, but row 0 holds 5 and row 1 holds 6} \
+    "at the top" [list $live [lrange $ring 0 end-1]] {every row must hold the same number of cells, but row 0 holds 6 and row 1 holds 5} \
+] {
+    case_error "a dummy row one strap slot short $label fails" $pattern {
+        tiled short_ring_[incr step] $grid $live_pitches $frame(height) -flips {plain mirror}
+    }
+}
+
+foreach {label grid pattern} [list \
+    "first" [list [lreplace $ring 0 0 bitcell_dummy_row] $live] \
+        "bitcell_dummy_row \\(row 0, column 0\\) is 1.890 x $tall um on a pitch of 0.945 x $tall um" \
+    "last" [list $live [lreplace $ring end end bitcell_dummy_row]] \
+        "bitcell_dummy_row \\(row 1, column 5\\) is 1.890 x $tall um on a pitch of 0.945 x $tall um" \
+] {
+    case_error "a dummy row with a dummy cell in its $label strap slot fails" "cells off their pitch.*$pattern" {
+        tiled dummy_in_strap_[incr step] $grid $live_pitches $frame(height) -flips {plain mirror}
+    }
 }
 
 # Demonstration block

@@ -55,10 +55,49 @@ proc drv::butterfly {folder millivolts} {
     return [snm::rotated $forward $backward $vdd]
 }
 
+# Supply in mV at which the hold SNM falls through zero, from {millivolts snm_mv}
+# pairs in any order, interpolated between the last open step and the first closed
+# one. We compare benches on this and not on drv_mv, because the hold SNM at the
+# last open step can be a fraction of a millivolt, and another sweep grid then
+# moves drv_mv by a whole step.
+proc drv::crossing {steps} {
+    variable step
+    foreach pair $steps {
+        if {[llength $pair] != 2} {
+            error "'$pair' is not a supply and a hold SNM"
+        }
+        foreach value $pair {
+            if {![string is double -strict $value] || [catch {expr {abs($value) < 1e6}} finite] || !$finite} {
+                error "'$value' in '$pair' is not a finite number"
+            }
+        }
+    }
+    set steps [lsort -real -decreasing -index 0 $steps]
+    set above {}
+    foreach pair $steps {
+        lassign $pair millivolts snm
+        if {$above ne ""} {
+            lassign $above above_mv above_snm
+            if {abs($above_mv - $millivolts - $step) > 1e-6} {
+                error "the steps jump from $above_mv mV to $millivolts mV"
+            }
+        }
+        if {$snm <= 0} {
+            if {$above eq ""} {
+                error "the hold SNM is already closed at the top step ($millivolts mV)"
+            }
+            return [expr {$above_mv - ($above_mv - $millivolts) * $above_snm / ($above_snm - $snm)}]
+        }
+        set above $pair
+    }
+    error "the hold SNM is still open at the lowest step ([lindex $above 0] mV)"
+}
+
 # Walks down from the top supply and stops at the first step where a lobe is at
-# or below zero. Returns {status drv_mv snm_mv}: status is retained (drv is the
-# step above the first closed one), open (no step closed, drv is the lowest
-# step) or closed (the top step is already closed).
+# or below zero. Returns {status drv_mv snm_mv zero_mv}: status is retained (drv
+# is the step above the first closed one, zero_mv the interpolated crossing),
+# open (no step closed, drv is the lowest step) or closed (the top step is
+# already closed). zero_mv is empty unless the status is retained.
 proc drv::walk {folder} {
     set supplies [supplies $folder]
     set last {}
@@ -66,24 +105,25 @@ proc drv::walk {folder} {
         set snm [expr {1000.0 * [dict get [butterfly $folder $millivolts] snm]}]
         if {$snm <= 0} {
             if {$last eq ""} {
-                return [list closed $millivolts $snm]
+                return [list closed $millivolts $snm {}]
             }
-            return [list retained {*}$last]
+            return [list retained {*}$last [crossing [list $last [list $millivolts $snm]]]]
         }
         set last [list $millivolts $snm]
     }
-    return [list open {*}$last]
+    return [list open {*}$last {}]
 }
 
 proc drv::main {arguments} {
     if {[llength $arguments] != 1} {
         error "usage: drv.tcl FOLDER"
     }
-    lassign [walk [lindex $arguments 0]] status millivolts snm
+    lassign [walk [lindex $arguments 0]] status millivolts snm zero
     switch -- $status {
         retained {
             puts [format "drv_mv = %d" $millivolts]
             puts [format "drv_snm_mv = %.3f" $snm]
+            puts [format "drv_zero_mv = %.2f" $zero]
         }
         open {
             puts "drv: the hold butterfly is still open at the lowest step, so drv_mv is that step"

@@ -14,4 +14,4 @@ if {[info exists env(SITE)] && $env(SITE) ne ""} {
     property LEFsymmetry "X Y"
 }
 file mkdir [file join $build lef]
-lef write [file join $build lef $cell.lef]
+lef write [file join $build lef $cell.lef] {*}[expr {[info exists env(LEF_OPTIONS)] ? $env(LEF_OPTIONS) : ""}]

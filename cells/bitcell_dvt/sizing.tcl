@@ -13,6 +13,11 @@ namespace eval sizing {
     # (all corners, supplies and temperatures, pull-down 0.42 to 0.84 um) the hand read SNM
     # came out 37 mV low to 18 mV high, and the write trip 0 to 12 mV high at L = 0.15 um and
     # within 3 mV at 0.5 to 0.7 um, so the margins hold the model error with room for wiring.
+    # Only one point of those runs is kept: tests/test_sizing_spice.tcl holds the hand read SNM
+    # to the spread below against the butterfly bench at sf, 1.4 V, 125 C, where it measured
+    # 182 mV by hand against 197 mV in ngspice (15 mV low) at a 0.65 um pull-down.
+    variable read_error_low -0.037
+    variable read_error_high 0.018
     variable read_margin 0.040
     variable stretch_margin 0.020
     variable write_margin 0.050

@@ -252,21 +252,60 @@ proc tile::where {slot} {
 # Returns a dict: box (um), instances {name cell row column orientation x y} and labels
 # {instance text layer x0 y0 x1 y1} of the placed cells in the edit cell's um.
 proc tile {cells columns rows args} {
+    set plan [tile::plan $cells $columns $rows {*}$args]
+    set row_count [dict get $plan row_count]
+    set column_count [dict get $plan column_count]
+
+    tile::check_outlines [dict get $plan slots] $row_count $column_count
+    tile::place [dict get $plan slots]
+
+    # The seams and nets are judged where Magic holds the cells, not where we asked for them
+    set slots [tile::check_placed $plan]
+    tile::check_seams $slots $row_count $column_count
+    set scratch [dict get $plan options -scratch]
+    if {$scratch eq ""} {
+        set scratch [file join [file dirname [lindex [dict get $plan folders] 0]] tile [tile::edit_cell]]
+    }
+    tile::check_nets $scratch
+
+    # Result in um
+    set instances {}
+    set labels {}
+    dict for {key slot} $slots {
+        set name [dict get $slot instance]
+        lassign [dict get $slot origin] origin_x origin_y
+        lappend instances [list $name [dict get $slot cell] [dict get $slot row] [dict get $slot column] \
+            [dict get $slot orientation] [tile::um $origin_x] [tile::um $origin_y]]
+        set cell [tile::read_cell [dict get $slot path]]
+        foreach label [dict get $cell labels] {
+            set label_box [lmap value [tile::transform [dict get $slot matrix] [lrange $label 2 5]] {tile::um $value}]
+            lappend labels [list $name {*}[lrange $label 0 1] {*}$label_box]
+        }
+    }
+    return [dict create box [dict get $plan box] instances $instances labels $labels]
+}
+
+# The slots of a tile call, worked out from its arguments without touching Magic's cells. Takes
+# the arguments of tile; returns a dict of slots (by row,column), row_count, column_count, box (um),
+# folders and options.
+proc tile::plan {cells columns rows args} {
     set options [prim::options {-at {0 0} -flips {} -column_flips {} -library build/mag -name tile -scratch {}} $args tile]
     set row_count [llength $cells]
     if {$row_count == 0} {
         error "tile: no rows of cells given"
     }
     set column_count [llength [lindex $cells 0]]
+    set r 0
     foreach row $cells {
         if {[llength $row] != $column_count || $column_count == 0} {
-            error "tile: every row must hold the same number of cells ($column_count)"
+            error "tile: every row must hold the same number of cells, but row 0 holds $column_count and row $r holds [llength $row]"
         }
+        incr r
     }
-    set column_pitch [tile::pitches $columns $column_count column]
-    set row_pitch [tile::pitches $rows $row_count row]
-    set row_flips [tile::flips [dict get $options -flips] $row_count row]
-    set column_flips [tile::flips [dict get $options -column_flips] $column_count column]
+    set column_pitch [pitches $columns $column_count column]
+    set row_pitch [pitches $rows $row_count row]
+    set row_flips [flips [dict get $options -flips] $row_count row]
+    set column_flips [flips [dict get $options -column_flips] $column_count column]
     set at [dict get $options -at]
     if {[llength $at] != 2} {
         error "tile: -at needs x and y in um, got '$at'"
@@ -290,10 +329,10 @@ proc tile {cells columns rows args} {
         set x $at_x
         for {set c 0} {$c < $column_count} {incr c} {
             set name [lindex $cells $r $c]
-            set cell [tile::read_cell [tile::find $name $folders]]
+            set cell [read_cell [find $name $folders]]
             set orientation [dict get {plain,plain 0 mirror,plain v plain,mirror h mirror,mirror 180} [lindex $row_flips $r],[lindex $column_flips $c]]
-            set matrix [dict get {0 {1 0 0 0 1 0} v {1 0 0 0 -1 0} h {-1 0 0 0 1 0} 180 {-1 0 0 0 -1 0}} $orientation]
-            lassign [tile::transform $matrix [dict get $cell outline]] x0 y0 x1 y1
+            set matrix [orientation_matrix $orientation]
+            lassign [transform $matrix [dict get $cell outline]] x0 y0 x1 y1
             # The cell's own origin lands where its turned outline starts at the slot corner
             set origin [list [expr {$x - $x0}] [expr {$y - $y0}]]
             lset matrix 2 [lindex $origin 0]
@@ -307,33 +346,28 @@ proc tile {cells columns rows args} {
         }
         incr y [lindex $row_pitch $r]
     }
-    set box [lmap value [list $at_x $at_y $x $y] {tile::um $value}]
+    set box [lmap value [list $at_x $at_y $x $y] {um $value}]
+    return [dict create slots $slots row_count $row_count column_count $column_count box $box \
+        folders $folders options $options]
+}
 
-    tile::check_outlines $slots $row_count $column_count
-    tile::check_seams $slots $row_count $column_count
-    tile::place $slots
-
-    set scratch [dict get $options -scratch]
-    if {$scratch eq ""} {
-        set scratch [file join [file dirname [lindex $folders 0]] tile [cellname list self]]
+# The Magic transform {a b 0 d e 0} of an orientation name: a rotation (0, 90, 180 or 270, clockwise)
+# followed by an optional flip, h about the y axis or v about the x axis, as getcell takes them and
+# as "instance list orientation" answers (that answers v as 180h)
+proc tile::orientation_matrix {name} {
+    if {![regexp {^(0|90|180|270)?([hv]?)$} $name -> turn flip] || $name eq ""} {
+        error "tile: '$name' is not a Magic orientation"
     }
-    tile::check_nets $scratch
-
-    # Result in um
-    set instances {}
-    set labels {}
-    dict for {key slot} $slots {
-        set name [dict get $slot instance]
-        lassign [dict get $slot origin] origin_x origin_y
-        lappend instances [list $name [dict get $slot cell] [dict get $slot row] [dict get $slot column] \
-            [dict get $slot orientation] [tile::um $origin_x] [tile::um $origin_y]]
-        set cell [tile::read_cell [dict get $slot path]]
-        foreach label [dict get $cell labels] {
-            set label_box [lmap value [tile::transform [dict get $slot matrix] [lrange $label 2 5]] {tile::um $value}]
-            lappend labels [list $name {*}[lrange $label 0 1] {*}$label_box]
-        }
+    if {$turn eq ""} {
+        set turn 0
     }
-    return [dict create box $box instances $instances labels $labels]
+    lassign [dict get {0 {1 0 0 1} 90 {0 1 -1 0} 180 {-1 0 0 -1} 270 {0 -1 1 0}} $turn] a b d e
+    if {$flip eq "h"} {
+        lassign [list [expr {-$a}] [expr {-$b}]] a b
+    } elseif {$flip eq "v"} {
+        lassign [list [expr {-$d}] [expr {-$e}]] d e
+    }
+    return [list $a $b 0 $d $e 0]
 }
 
 # Every outline sits exactly on its pitch: no gap or overlap with a neighbour, and no slot left unfilled
@@ -428,34 +462,47 @@ proc tile::label_on {slot layer box} {
     return ""
 }
 
-# Pieces of one side that overlap no piece of the other side over any length
-proc tile::unmet {pieces others} {
+# Pieces of one side with no piece of exactly the same span on the other side; each comes with
+# the other side's pieces that it overlaps over some length
+proc tile::unmatched {pieces others} {
     set found {}
     foreach piece $pieces {
         lassign $piece low high
-        set met 0
+        set exact 0
+        set partial {}
         foreach other $others {
-            if {min($high, [lindex $other 1]) > max($low, [lindex $other 0])} {
-                set met 1
+            lassign $other other_low other_high
+            if {$other_low == $low && $other_high == $high} {
+                set exact 1
                 break
             }
+            if {min($high, $other_high) > max($low, $other_low)} {
+                lappend partial $other
+            }
         }
-        if {!$met} {
-            lappend found $piece
+        if {!$exact} {
+            lappend found [list $piece $partial]
         }
     }
     return $found
 }
 
-proc tile::seam_fault {slot other side layer name piece} {
+proc tile::seam_fault {slot other side layer name piece partial} {
     lassign $piece low high box
     set text [label_on $slot $layer $box]
     set net [expr {$text eq "" ? "" : " ($text)"}]
     set axis [expr {$side in {left right} ? "y" : "x"}]
-    return "$name$net of [where $slot] at $axis [um $low]..[um $high] um meets nothing on its $side seam with [where $other]"
+    set start "$name$net of [where $slot] at $axis [um $low]..[um $high] um"
+    if {![llength $partial]} {
+        return "$start meets nothing on its $side seam with [where $other]"
+    }
+    set spans [lmap other_piece $partial {string cat [um [lindex $other_piece 0]] .. [um [lindex $other_piece 1]]}]
+    return "$start meets $axis [join $spans {, }] um on its $side seam with [where $other], which is not an exact abutment"
 }
 
-# Each piece that crosses a seam must meet the same layer on the other side over some length
+# Each piece that crosses a seam must meet a piece of the same layer on the other side with exactly
+# the same span along the seam. A partial overlap joins the nets but leaves a notch or a sliver that
+# DRC and LVS find much later.
 proc tile::check_seams {slots row_count column_count} {
     variable layer_names
     set faults {}
@@ -473,11 +520,11 @@ proc tile::check_seams {slots row_count column_count} {
                 foreach {layer name} $layer_names {
                     set mine [crossing $here $layer $side $line]
                     set theirs [crossing $there $layer $other_side $line]
-                    foreach piece [unmet $mine $theirs] {
-                        lappend faults [seam_fault $here $there $side $layer $name $piece]
+                    foreach fault [unmatched $mine $theirs] {
+                        lappend faults [seam_fault $here $there $side $layer $name {*}$fault]
                     }
-                    foreach piece [unmet $theirs $mine] {
-                        lappend faults [seam_fault $there $here $other_side $layer $name $piece]
+                    foreach fault [unmatched $theirs $mine] {
+                        lappend faults [seam_fault $there $here $other_side $layer $name {*}$fault]
                     }
                 }
             }
@@ -488,31 +535,167 @@ proc tile::check_seams {slots row_count column_count} {
     }
 }
 
+# Runs a script in the caller with Magic's units set to internal, and puts the caller's units back.
+# getcell and "instance list abutment" both count in the current units, so a caller left in microns
+# would otherwise have its cells placed 200 times too far out.
+proc tile::in_internal_units {script} {
+    set previous [units]
+    units internal
+    catch {uplevel 1 $script} result options
+    units {*}$previous
+    return -options $options $result
+}
+
+# The edit cell. "cellname list self" names the selected cell while anything is selected, so the
+# selection is cleared first.
+proc tile::edit_cell {} {
+    select clear
+    set top [cellname list self]
+    if {$top eq ""} {
+        error "tile: Magic has no edit cell"
+    }
+    return $top
+}
+
 proc tile::place {slots} {
     snap internal
-    set top [cellname list self]
+    set top [edit_cell]
     set taken [cellname list childinst $top]
     dict for {key slot} $slots {
         if {[dict get $slot instance] in $taken} {
             error "tile: $top already holds an instance named [dict get $slot instance]"
         }
     }
-    dict for {key slot} $slots {
-        set instance [dict get $slot instance]
-        lassign [dict get $slot origin] x y
-        set placed [getcell [file rootname [dict get $slot path]] child 0 0 parent $x $y [dict get $slot orientation]]
-        if {$placed eq ""} {
-            error "tile: Magic could not place [where $slot] from [dict get $slot path]"
+    in_internal_units {
+        dict for {key slot} $slots {
+            set instance [dict get $slot instance]
+            lassign [dict get $slot origin] x y
+            set placed [getcell [file rootname [dict get $slot path]] child 0 0 parent $x $y [dict get $slot orientation]]
+            if {$placed eq ""} {
+                error "tile: Magic could not place [where $slot] from [dict get $slot path]"
+            }
+            select cell $placed
+            identify $instance
+            select clear
         }
-        select cell $placed
-        identify $instance
-        select clear
     }
+}
+
+# Reads every instance of a plan back from Magic and holds it to its slot: the cell and the file
+# Magic read it from, its orientation, and its abutment box (the cell's FIXED_BBOX as placed).
+# Returns the plan's slots with the transforms and outlines that Magic holds.
+proc tile::check_placed {plan} {
+    if {[catch {
+        foreach key {slots row_count column_count} {
+            dict get $plan $key
+        }
+    }]} {
+        error "tile: check_placed needs a plan from tile::plan, got '[string range $plan 0 80]'"
+    }
+    set top [edit_cell]
+    set present {}
+    foreach name [cellname list childinst $top] {
+        dict set present $name 1
+    }
+    set faults {}
+    set slots {}
+    array set source {}
+    in_internal_units {
+        dict for {key slot} [dict get $plan slots] {
+            set instance [dict get $slot instance]
+            set name "[where $slot] as $instance"
+            if {![dict exists $present $instance]} {
+                lappend faults "[where $slot] is not in $top as $instance"
+                continue
+            }
+
+            # Cell and file. getcell renames a cell whose name is already loaded from another file
+            # (the edit cell included), and the renamed cell would reach LVS under the new name.
+            set cell [instance list celldef $instance]
+            if {$cell ne "" && ![info exists source($cell)]} {
+                set source($cell) [file normalize [cellname list filepath $cell]]
+            }
+            if {$cell ne [dict get $slot cell]} {
+                set from [expr {$cell eq "" ? "" : " read from $source($cell)"}]
+                lappend faults "$name holds cell '$cell'$from, not [dict get $slot cell]"
+                continue
+            }
+            set expected [file rootname [dict get $slot path]]
+            if {[file rootname $source($cell)] ne $expected} {
+                lappend faults "$name is read by Magic from '$source($cell)', not from $expected.mag"
+                continue
+            }
+
+            # Orientation and abutment box
+            set turned [instance list orientation $instance]
+            set box [instance list abutment $instance]
+            if {[catch {orientation_matrix $turned} matrix]} {
+                lappend faults "$name has no orientation that can be read ('$turned')"
+                continue
+            }
+            if {[llength $box] != 4 || [lsearch -not -regexp $box {^-?[0-9]+$}] >= 0} {
+                lappend faults "$name has no abutment box that can be read ('$box')"
+                continue
+            }
+            set asked [orientation_matrix [dict get $slot orientation]]
+            if {$matrix ne $asked} {
+                set magic_name [dict get {0 0 h 0h v 180h 180 180} [dict get $slot orientation]]
+                lappend faults "$name is turned $turned where its slot asks for $magic_name"
+                continue
+            }
+            set outline [dict get [read_cell [dict get $slot path]] outline]
+            lassign [transform $matrix $outline] x0 y0 x1 y1
+            lassign $box bx0 by0 bx1 by1
+            if {$bx1 - $bx0 != $x1 - $x0 || $by1 - $by0 != $y1 - $y0} {
+                lappend faults "$name has an abutment box of [um [expr {$bx1 - $bx0}]] x [um [expr {$by1 - $by0}]] um\
+                    where its FIXED_BBOX is [um [expr {$x1 - $x0}]] x [um [expr {$y1 - $y0}]] um"
+                continue
+            }
+            if {$box ne [dict get $slot slot]} {
+                lappend faults [off_slot $name $box [dict get $slot slot]]
+                continue
+            }
+
+            # The slot as Magic holds it
+            set origin [list [expr {$bx0 - $x0}] [expr {$by0 - $y0}]]
+            lset matrix 2 [lindex $origin 0]
+            lset matrix 5 [lindex $origin 1]
+            dict set slot matrix $matrix
+            dict set slot origin $origin
+            dict set slot outline $box
+            dict set slots $key $slot
+        }
+    }
+    if {[llength $faults]} {
+        error "tile: cells off their pitch as read back from Magic:\n  [join [lsort -unique $faults] "\n  "]"
+    }
+    return $slots
+}
+
+# How far a placed box of the slot's size sits from its slot, or where it lies if the sizes differ
+proc tile::off_slot {name box slot} {
+    lassign $box bx0 by0 bx1 by1
+    lassign $slot sx0 sy0 sx1 sy1
+    set placed "x [um $bx0]..[um $bx1] y [um $by0]..[um $by1] um"
+    set wanted "x [um $sx0]..[um $sx1] y [um $sy0]..[um $sy1] um"
+    if {$bx1 - $bx0 != $sx1 - $sx0 || $by1 - $by0 != $sy1 - $sy0} {
+        return "$name is placed at $placed, which does not fill its slot at $wanted"
+    }
+    set shifts {}
+    set dx [expr {$bx0 - $sx0}]
+    set dy [expr {$by0 - $sy0}]
+    if {$dx} {
+        lappend shifts "[um [expr {abs($dx)}]] um [expr {$dx > 0 ? "right of" : "left of"}]"
+    }
+    if {$dy} {
+        lappend shifts "[um [expr {abs($dy)}]] um [expr {$dy > 0 ? "above" : "below"}]"
+    }
+    return "$name is placed at $placed, [join $shifts " and "] its slot at $wanted"
 }
 
 # Extracts the edit cell and fails where a bitline or word line shares a net with a supply
 proc tile::check_nets {scratch} {
-    set top [cellname list self]
+    set top [edit_cell]
     file mkdir $scratch
     foreach old [glob -nocomplain -directory $scratch *.ext *.spice] {
         file delete $old

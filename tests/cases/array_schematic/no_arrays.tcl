@@ -1,0 +1,2 @@
+# Strap spacing without any array
+set strap_every 8

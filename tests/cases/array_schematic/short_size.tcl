@@ -1,0 +1,3 @@
+# Size with one count only
+set arrays(array_8x8) {8}
+set strap_every 8
