@@ -190,6 +190,16 @@ $(BUILD)/lef/array_%.lef: $(BUILD)/gds/array_%.gds tools/lef.tcl
 $(foreach cell,$(ARRAY_CELLS),$(BUILD)/extracted/$(cell).spice) &: $(foreach cell,$(ARRAY_CELLS),$(BUILD)/gds/$(cell).gds $(BUILD)/schematic/$(cell).spice) $(BUILD)/schematic/bitcell_dvt.spice $(BUILD)/schematic/bitcell_strap.spice signoff/array.toml
 	signoff extract signoff/array.toml >$(BUILD)/logs/extract_array.log 2>&1 || { cat $(BUILD)/logs/extract_array.log; exit 1; }
 
+# ---- second figures of the arrays: word-line R and C, gate C and bitline C against hand figures
+
+.PHONY: array-rc
+
+array-rc: $(foreach cell,$(ARRAY_CELLS),$(BUILD)/extracted/$(cell).spice)
+	@mkdir -p $(BUILD)/tests
+	@status=0; for cell in $(ARRAY_CELLS); do \
+	    $(call TIMED,tclsh tools/array_rc.tcl -array $$cell -build $(BUILD),array_rc $$cell) || status=1; \
+	done; exit $$status
+
 # ---- sign-off
 
 SIGNOFF_CONFIGS := bitcell primitives array
@@ -237,6 +247,8 @@ test:
 	$(MAKE) --no-print-directory views || status=1; \
 	$(MAKE) --no-print-directory tests || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	echo "== second figures of the arrays (extracted netlists against hand figures)"; \
+	$(MAKE) --no-print-directory array-rc || status=1; \
 	echo "== read-current gain over the standard-Vt twin (sign-off run, extracted)"; \
 	tclsh tools/gain_table.tcl $(BUILD)/signoff/bitcell/spec/values.csv || status=1; \
 	$(MAKE) --no-print-directory schematic-gate || status=1; \

@@ -66,7 +66,7 @@ Findings
      - At ss and 1.4 V the far column splits 33 to 40 mV 0.2 ns after the WL edge, against 482 to 596 mV on a C-only netlist.
      - medium
      - The arrays are extracted with ``parasitics = "rc"`` and the sense time is set from the far column (at least 0.35 ns after the edge). The bench prints the near and far 50 % times, which are compared with the hand RC figure.
-     - Not built yet (``array:pex``, ``array:spec:pattern_16x16*``).
+     - Both arrays are extracted with ``parasitics = "rc"`` in ``signoff run signoff/array.toml`` (5566 resistors in the 8x8, 15774 in the 16x16). ``make array-rc`` solves the extracted network of WL0 in the 16x16 from its pin to the far access gate, 9605 ohm, and matches the hand figure from the drawn poly (see *Array parasitics: second figures* in ``doc/array_rc.rst``). Magic counts the poly over each channel as wire, so this is above the review's 7.8 kohm. The sense time and the near and far word-line delays come with the pattern bench, which is not built yet (``part:bench/pattern``, ``array:spec:pattern_16x16*``).
    * - R11
      - A cell ratio of 3 gives 8.2 um2 and breaks the area limit, while a ratio of 1 already meets read SNM.
      - medium
@@ -86,7 +86,7 @@ Findings
      - The extracted word line holds only wiring capacitance, so 0.38 R C from it is 3.8 times below the simulated far-end delay.
      - medium
      - The word-line capacitance is split into wiring, checked against the extracted capacitors, and effective gate capacitance, checked against a hand figure from the gate area. The bitline has the same split.
-     - The second figures of the arrays are not written yet.
+     - ``make array-rc`` (in ``make test``) on WL0 and BL0 of the 16x16: word-line wiring 5.42 fF extracted against 6.24 fF by hand (0.30 fF a cell), effective access gate 0.478 fF a gate from the charge of one ngspice run of the extracted row against 0.561 fF by hand from the gate area (0.96 and 1.12 fF a cell), bitline wiring 12.00 fF extracted against 14.48 fF by hand, with 4.40 fF of drain junctions given apart. Each must lie within 0.65 to 1.35 of its hand figure. The figures and their run are in ``doc/array_rc.rst``. The delay comparison comes with the ``wl_delay`` bench (``part:bench/pattern``).
    * - R15
      - A dummy row tiled on its own pitch is 1.89 um short of a strapped 8-column row and lands its bitlines 5 nm onto the live ones.
      - medium

@@ -57,6 +57,7 @@ project's configurations (`signoff/bitcell.toml` and the others) include them.
 |---|---|
 | `lib/primitives/` | Magic Tcl layout primitives |
 | `cells/NAME/` | parameters, layout script, schematic and symbol of each cell; `cells/bitcell_dvt/sizing.tcl` sizes the bitcell |
+| `arrays/` | array sizes, the tiling script, the schematic generator and the generated array schematics and symbols |
 | `benches/` | xschem testbenches |
 | `lef/` | committed LEF views and the row site |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
