@@ -46,7 +46,7 @@ Findings
      - A 16x16 pattern run at a 10 ps step takes 385 s, so CI on 2 cores needs over 80 minutes.
      - high
      - The pattern step, cycle count (24 or fewer) and saved nodes come from one measured 16x16 run. Array faults run on the 8x8, the schematic run drops the mismatch samples, and CI logs the wall time of each signoff run.
-     - ``make test`` logs the wall time of every sign-off run in ``build/tests/wall_times.log``. In ``.ci/run`` on a clean clone of commit b6983c0 (8 cores) the bitcell configuration took 82 s with its six faults, the primitives 6 s and the schematic run 17 s. Held to two cores (``taskset -c 0,1``, ``signoff run -j 2``, commit dd9c10d, before the twin benches), the bitcell run took 108 s for 234 ngspice runs of 0.3 to 0.45 s each (the drv run 3.1 s). The pattern bench is not built yet (``part:bench/pattern``, ``array:spec:pattern_16x16*``).
+     - ``make test`` logs the wall time of every sign-off run in ``build/tests/wall_times.log``. In ``.ci/run`` on a clean clone of commit b6983c0 (8 cores) the bitcell configuration took 82 s with its six faults, the primitives 6 s and the schematic run 17 s. Held to two cores (``taskset -c 0,1``, ``signoff run -j 2``, commit dd9c10d, before the twin benches), the bitcell run took 108 s for 234 ngspice runs of 0.3 to 0.45 s each (the drv run 3.1 s). With the arrays tiled and signed off, ``.ci/run`` on a clean clone of commit a7e3734 held to two cores (``taskset -c 0,1``, so ``JOBS=2``) ended green in about 8 minutes: the bitcell configuration 125 s, the primitives 5 s, the arrays 31 s (drc, lvs, pex, lef and both tap faults), the second figures of the arrays 5 s and 11 s, and the schematic run 34 s. The pattern bench is not built yet (``part:bench/pattern``, ``array:spec:pattern_16x16*``).
    * - R7
      - A CLASS BLOCK bitcell LEF and a strap without a LEF fail the lef and drc checks of a row cell.
      - medium
