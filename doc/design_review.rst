@@ -21,7 +21,7 @@ Findings
      - A dummy row with tied bitlines holds BL0 at VDD, so every read split is 0 V. Tied gates in a dummy column hold every word line low.
      - high
      - A dummy row ties only its own WL to VSS and a dummy column only its own bitlines to VDD. Both pass the other lines through, and the dummies are in the array schematic.
-     - Every array build extracts the tile and fails if a bitline or word line shares a net with a supply. ``tests/test_tile.tcl`` fails a tile whose dummy row has its bitlines tied to VDD, a dummy row cell in a live row and a dummy column cell in a live column. Both arrays pass LVS with every dummy in the schematic in ``signoff run signoff/array.toml`` (600 devices in the 8x8, 1944 in the 16x16). The pattern run at tt is not built yet (``part:bench/pattern``).
+     - Every array build extracts the tile and fails if a bitline or word line shares a net with a supply. ``tests/test_tile.tcl`` fails a tile whose dummy row has its bitlines tied to VDD, a dummy row cell in a live row and a dummy column cell in a live column. Both arrays pass LVS with every dummy in the schematic in ``signoff run signoff/array.toml`` (600 devices in the 8x8, 1944 in the 16x16). The 8x8 pattern reads every bit right at tt at both supplies and temperatures, which a dummy holding a live line would break.
    * - R2
      - With Q = 0 stored, the BL sweep never flips the cell, so all 10 write_trip runs are void.
      - high
@@ -46,7 +46,7 @@ Findings
      - A 16x16 pattern run at a 10 ps step takes 385 s, so CI on 2 cores needs over 80 minutes.
      - high
      - The pattern step, cycle count (24 or fewer) and saved nodes come from one measured 16x16 run. Array faults run on the 8x8, the schematic run drops the mismatch samples, and CI logs the wall time of each signoff run.
-     - ``make test`` logs the wall time of every sign-off run in ``build/tests/wall_times.log``. In ``.ci/run`` on a clean clone of commit b6983c0 (8 cores) the bitcell configuration took 82 s with its six faults, the primitives 6 s and the schematic run 17 s. Held to two cores (``taskset -c 0,1``, ``signoff run -j 2``, commit dd9c10d, before the twin benches), the bitcell run took 108 s for 234 ngspice runs of 0.3 to 0.45 s each (the drv run 3.1 s). With the arrays tiled and signed off, ``.ci/run`` on a clean clone of commit a7e3734 held to two cores (``taskset -c 0,1``, so ``JOBS=2``) ended green in about 8 minutes: the bitcell configuration 125 s, the primitives 5 s, the arrays 31 s (drc, lvs, pex, lef and both tap faults), the second figures of the arrays 5 s and 11 s, and the schematic run 34 s. The pattern bench is not built yet (``part:bench/pattern``, ``array:spec:pattern_16x16*``).
+     - ``make test`` logs the wall time of every sign-off run in ``build/tests/wall_times.log``. In ``.ci/run`` on a clean clone of commit b6983c0 (8 cores) the bitcell configuration took 82 s with its six faults, the primitives 6 s and the schematic run 17 s. Held to two cores (``taskset -c 0,1``, ``signoff run -j 2``, commit dd9c10d, before the twin benches), the bitcell run took 108 s for 234 ngspice runs of 0.3 to 0.45 s each (the drv run 3.1 s). With the arrays tiled and signed off, ``.ci/run`` on a clean clone of commit a7e3734 held to two cores (``taskset -c 0,1``, so ``JOBS=2``) ended green in about 8 minutes: the bitcell configuration 125 s, the primitives 5 s, the arrays 31 s (drc, lvs, pex, lef and both tap faults), the second figures of the arrays 5 s and 11 s, and the schematic run 34 s. The pattern runs and their two-core time are in R13.
    * - R7
      - A CLASS BLOCK bitcell LEF and a strap without a LEF fail the lef and drc checks of a row cell.
      - medium
@@ -66,7 +66,7 @@ Findings
      - At ss and 1.4 V the far column splits 33 to 40 mV 0.2 ns after the WL edge, against 482 to 596 mV on a C-only netlist.
      - medium
      - The arrays are extracted with ``parasitics = "rc"`` and the sense time is set from the far column (at least 0.35 ns after the edge). The bench prints the near and far 50 % times, which are compared with the hand RC figure.
-     - Both arrays are extracted with ``parasitics = "rc"`` in ``signoff run signoff/array.toml`` (5566 resistors in the 8x8, 15774 in the 16x16). ``make array-rc`` solves the extracted network of WL0 in the 16x16 from its pin to the far access gate, 9605 ohm, and matches the hand figure from the drawn poly (see *Array parasitics: second figures* in ``doc/array_rc.rst``). Magic counts the poly over each channel as wire, so this is above the review's 7.8 kohm. The sense time and the near and far word-line delays come with the pattern bench, which is not built yet (``part:bench/pattern``, ``array:spec:pattern_16x16*``).
+     - Both arrays are extracted with ``parasitics = "rc"`` in ``signoff run signoff/array.toml`` (5566 resistors in the 8x8, 15774 in the 16x16). ``make array-rc`` solves the extracted network of WL0 in the 16x16 from its pin to the far access gate, 9605 ohm, and matches the hand figure from the drawn poly (see *Array parasitics: second figures* in ``doc/array_rc.rst``). Magic counts the poly over each channel as wire, so this is above the review's 7.8 kohm. The pattern bench samples the bitlines 0.50 ns after each word-line source edge. At ss, 1.4 V the least split is 658 mV at 125 C and 755 mV at -40 C, both on the far column (column 15 of the 16x16).
    * - R11
      - A cell ratio of 3 gives 8.2 um2 and breaks the area limit, while a ratio of 1 already meets read SNM.
      - medium
@@ -76,12 +76,12 @@ Findings
      - With the word-line poly of row 0 opened mid-row, the far word-line node never crosses 0.7 V, and a failed measure voids the run, so neither array fault is caught.
      - high
      - Every figure of the pattern bench comes from the ports, with the bitlines sampled at the sense time. The word-line delays move to a separate bench on the clean arrays, and the open is planted in a corner word's row.
-     - Not built yet (``part:bench/pattern``, ``part:fault/wl_poly_open``, ``part:fault/bl_blb_short``).
+     - The pattern bench (``tools/pattern.tcl``, ``benches/pattern_8x8.sch`` and ``pattern_16x16.sch``) samples only the ports, and ``tools/pattern_check.tcl`` counts the errors. In ``signoff run signoff/array.toml`` the ``wl_poly_open`` fault (live row 0 of the 8x8 cut in live column 3) reads 6 to 9 bits wrong at each point, with splits down to -1124 mV, and the ``bl_blb_short`` entries plant a metal2 bar in one cell of live row 0 for the pattern and for LVS.
    * - R13
      - A 16x16 pattern run at 24 cycles and 30 ps takes about 850 s, so CI on 2 cores needs about 140 minutes.
      - high
      - The step, cycle count and solver are fixed from one measured 16x16 run on the extracted netlist, with the faults on the 8x8.
-     - The pattern run is not built yet (``array:spec:pattern_16x16*``). The layout part of the 16x16 is cheap: one DRC of the 16x16 (Magic's full style and the kit's KLayout deck, ``signoff run --only drc`` on a configuration holding the 16x16 alone) took 6.0 s held to one core (``taskset -c 0``, ``-j 1``) and 4.9 s on all 8 cores, and its RC extraction (``--only pex``) 8.0 s and 8.5 s. These were timed on the work tree of this change on top of commit 7ac14f8, with other jobs loading the machine (load average about 2). The whole ``signoff run signoff/array.toml`` with both arrays and both tap faults took 27 s on 8 cores.
+     - One 16x16 pattern run of 12 cycles at ss, 1.4 V, 125 C took 9.1 minutes on one core with KLU (``signoff sim``), so the pattern was cut to the 8 cycles of a march on a checkerboard background with a 0.2 ns step: 7.1 minutes at ss, 1.4 V, -40 C with other runs on the machine, about 50 s a cycle, against about 50 s a run for the 8x8. Held to two cores (``taskset -c 0,1``, ``signoff run signoff/array.toml -j 2``), the spec check of the 24 pattern runs took 2437 s. With the 8x8 pattern faults this puts the array configuration alone near 55 minutes on two cores, so ``.ci/run`` on a two-core machine is over its 60 minutes. This is open. On the 8 cores of this machine it fits. The layout part of the 16x16 is cheap: one DRC of the 16x16 (Magic's full style and the kit's KLayout deck, ``signoff run --only drc`` on a configuration holding the 16x16 alone) took 6.0 s held to one core (``taskset -c 0``, ``-j 1``) and 4.9 s on all 8 cores, and its RC extraction (``--only pex``) 8.0 s and 8.5 s. These were timed on the work tree of this change on top of commit 7ac14f8, with other jobs loading the machine (load average about 2). The whole ``signoff run signoff/array.toml`` with both arrays and both tap faults took 27 s on 8 cores.
    * - R14
      - The extracted word line holds only wiring capacitance, so 0.38 R C from it is 3.8 times below the simulated far-end delay.
      - medium
@@ -111,4 +111,4 @@ Case 1 is that the pattern rows pass a read whose bitline split is far too small
 
 We will build this rule into the pattern bench. A read bit counts as correct only when its split at the sense time is at least 100 mV in the expected direction. This holds at every column and every sign-off point, and a smaller split is counted as an error.
 
-The pattern bench is not built yet, and the case stays open under ``array:spec:pattern_16x16*``.
+``tools/pattern_check.tcl`` applies this rule to every read bit of the pattern bench, and its tests hold a 99 mV split as an error and 100 mV and 101 mV as correct, for both stored values, and a 150 mV split the wrong way as an error. In ``signoff run signoff/array.toml`` every read bit of both arrays met it at all 12 points of each pattern row. The least split was 1059.5 mV in the 8x8 (ff, -40 C, 1.4 V, column 6) and 658.5 mV in the 16x16 (ss, 125 C, 1.4 V, column 15).

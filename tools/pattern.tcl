@@ -1,0 +1,285 @@
+#!/usr/bin/env tclsh
+# Writes the array pattern: an xschem bench for the transistor-level run and the same cycles as vectors
+#   tclsh tools/pattern.tcl ?-out FOLDER? ?-params FILE? ?ARRAY ...?
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+proc fail {message} {
+    puts stderr "pattern.tcl: $message"
+    exit 1
+}
+
+# Cycle timing in ns. Each cycle precharges both bitlines, then raises one word line. A write drives one
+# bitline of each column low through the bench's switch before the word line rises. A read lets the
+# bitlines float from just before the word-line edge, and they are sampled a fixed delay after it.
+namespace eval timing {
+    variable period 2.0
+    variable edge 0.05
+    variable data 0.05
+    variable release 0.20
+    variable wl_rise 0.30
+    variable wl_fall 1.10
+    variable restore 1.20
+    variable sense 0.50
+    variable step 0.2
+}
+
+# Bench drivers: word-line driver resistance and bitline switch, both ideal apart from these values
+namespace eval driver {
+    variable wl_ohms 100
+    variable switch_on 100
+}
+
+# Arguments
+set folder [file join $root benches]
+set params_file [file join $root arrays params.tcl]
+set wanted {}
+for {set index 0} {$index < $argc} {incr index} {
+    set argument [lindex $argv $index]
+    switch -- $argument {
+        -out - -params {
+            if {$index + 1 >= $argc} {
+                fail "$argument needs a value"
+            }
+            set value [lindex $argv [incr index]]
+            if {$argument eq "-out"} {
+                set folder $value
+            } else {
+                set params_file $value
+            }
+        }
+        default {
+            if {[string match -* $argument]} {
+                fail "unknown option $argument (expected -out FOLDER, -params FILE and array names)"
+            }
+            lappend wanted $argument
+        }
+    }
+}
+if {![file readable $params_file] || [catch {namespace eval params [list source $params_file]} message]} {
+    fail "cannot read the array sizes in $params_file"
+}
+if {![array exists params::arrays] || [array size params::arrays] == 0} {
+    fail "$params_file sets no arrays(NAME) {ROWS COLUMNS}"
+}
+if {![llength $wanted]} {
+    set wanted [lsort [array names params::arrays]]
+}
+foreach name $wanted {
+    if {![info exists params::arrays($name)]} {
+        fail "$params_file has no array $name"
+    }
+    set size $params::arrays($name)
+    if {[llength $size] != 2} {
+        fail "arrays($name) must be {ROWS COLUMNS}, got '$size'"
+    }
+    foreach count $size {
+        if {![string is integer -strict $count] || $count < 2} {
+            fail "rows and columns of $name must be whole numbers of at least 2, got '$size'"
+        }
+    }
+}
+
+# The pattern on the two corner words, first and last row: a march on a checkerboard background,
+# up w(D), up (r(D) w(~D)), down r(~D). D alternates along the row and the last row takes the inverse
+# of the first, so every cell is written and read at both values with its neighbours at the other.
+# Eight cycles is the least that covers the march and the checkerboard. Returns a list of {op row bits}.
+proc cycles_of {rows columns} {
+    set first 0
+    set last [expr {$rows - 1}]
+    set checker {}
+    for {set c 0} {$c < $columns} {incr c} {
+        append checker [expr {$c % 2}]
+    }
+    set inverse [string map {0 1 1 0} $checker]
+    return [list \
+        [list write $first $checker] [list write $last $inverse] \
+        [list read $first $checker] [list write $first $inverse] [list read $last $inverse] [list write $last $checker] \
+        [list read $last $checker] [list read $first $inverse]]
+}
+
+proc ns {value} {
+    return [format %.4gn $value]
+}
+
+# Piecewise-linear waveform from a list of {time level} changes, level 0 or 1, with high standing for
+# the level 1 (a number or {vdd}); an edge takes timing::edge
+proc pwl {changes {high 1}} {
+    set level [lindex $changes 0 1]
+    set points [list 0 [expr {$level ? $high : 0}]]
+    foreach change [lrange $changes 1 end] {
+        lassign $change time next
+        if {$next == $level} {
+            continue
+        }
+        lappend points [ns $time] [expr {$level ? $high : 0}] [ns [expr {$time + $timing::edge}]] [expr {$next ? $high : 0}]
+        set level $next
+    }
+    return "pwl([join $points])"
+}
+
+# Netlist text of the stimulus and the control block for one array
+proc stimulus {name rows columns cycles} {
+    set period $timing::period
+    set stop [expr {[llength $cycles] * $period}]
+    set lines {}
+    lappend lines "* supply and bench drivers (ideal, bench only)"
+    lappend lines "vsupply vdd 0 \{vdd\}"
+    lappend lines ".model bitline_switch sw vt=0.5 vh=0.1 ron=$driver::switch_on roff=1e12"
+
+    # Sources swing to {vdd} in the waveform itself. A controlled source scaling a unit waveform stops
+    # ngspice's KLU solver at the first time step ("timestep too small").
+    for {set r 0} {$r < $rows} {incr r} {
+        set changes [list {0 0}]
+        set k 0
+        foreach cycle $cycles {
+            lassign $cycle op row
+            if {$row == $r} {
+                set start [expr {$k * $period}]
+                lappend changes [list [expr {$start + $timing::wl_rise}] 1] [list [expr {$start + $timing::wl_fall}] 0]
+            }
+            incr k
+        }
+        if {[llength $changes] == 1} {
+            lappend lines "vwl$r wl${r}_drive 0 0"
+        } else {
+            lappend lines "vwl$r wl${r}_drive 0 [pwl $changes \{vdd\}]"
+        }
+    }
+
+    # Bitline switches: closed except from just before the word-line edge of a read until the restore
+    set changes [list {0 1}]
+    set k 0
+    foreach cycle $cycles {
+        set start [expr {$k * $period}]
+        if {[lindex $cycle 0] eq "read"} {
+            lappend changes [list [expr {$start + $timing::release}] 0] [list [expr {$start + $timing::restore}] 1]
+        }
+        incr k
+    }
+    lappend lines "venable enable 0 [pwl $changes]"
+
+    # Bitline data: both high, except that a write pulls BL low for a 0 and BLB low for a 1
+    for {set c 0} {$c < $columns} {incr c} {
+        foreach side {bl blb} {
+            set changes [list {0 1}]
+            set k 0
+            foreach cycle $cycles {
+                lassign $cycle op row bits
+                set start [expr {$k * $period}]
+                set bit [string index $bits $c]
+                if {$op eq "write" && (($side eq "bl") == ($bit == 0))} {
+                    lappend changes [list [expr {$start + $timing::data}] 0] [list [expr {$start + $timing::restore}] 1]
+                }
+                incr k
+            }
+            lappend lines "v${side}$c ${side}${c}_drive 0 [pwl $changes \{vdd\}]"
+            lappend lines "s${side}$c ${side}${c}_drive $side$c enable 0 bitline_switch"
+        }
+    }
+
+    # Control: sample the bitlines of every read at the sense time and write them for the checker
+    lappend lines ".control" "set num_threads=1"
+    set saved {}
+    for {set c 0} {$c < $columns} {incr c} {
+        lappend saved bl$c blb$c
+    }
+    lappend lines "save [join $saved]"
+    lappend lines "tran [ns $timing::step] [ns $stop] 0 [ns $timing::step]"
+    lappend lines "echo pattern [llength $cycles] $columns > bitlines.txt"
+    set k 0
+    foreach cycle $cycles {
+        if {[lindex $cycle 0] eq "read"} {
+            set at [ns [expr {$k * $period + $timing::wl_rise + $timing::sense}]]
+            for {set c 0} {$c < $columns} {incr c} {
+                lappend lines "meas tran bl_${k}_$c find v(bl$c) at=$at"
+                lappend lines "meas tran blb_${k}_$c find v(blb$c) at=$at"
+                lappend lines "echo bitlines $k $c \$&bl_${k}_$c \$&blb_${k}_$c >> bitlines.txt"
+            }
+        }
+        incr k
+    }
+    lappend lines ".endc"
+    return [join $lines \n]
+}
+
+# Vectors with expected data, for the checker and the behavioural model's testbench
+proc vectors {name rows columns cycles} {
+    set lines [list "# Generated by tools/pattern.tcl from the array sizes. Do not edit." \
+        "array $name rows $rows columns $columns cycles [llength $cycles] period_ns $timing::period sense_ns $timing::sense"]
+    set k 0
+    foreach cycle $cycles {
+        lassign $cycle op row bits
+        set sense [expr {$op eq "read" ? [format %.4e [expr {($k * $timing::period + $timing::wl_rise + $timing::sense) * 1e-9}]] : "-"}]
+        lappend lines "$k $op $row $bits $sense"
+        incr k
+    }
+    return [join $lines \n]\n
+}
+
+# Pin positions of the array symbol
+proc pins_of {path} {
+    if {[catch {open $path} handle]} {
+        fail "cannot read the symbol $path"
+    }
+    set pins {}
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{(.*)\}$} $line -> x1 y1 x2 y2 properties]
+                && [regexp {(?:^|\s)name=(\S+)} $properties -> pin]} {
+            dict set pins $pin [list [expr {round(($x1 + $x2) / 2.0)}] [expr {round(($y1 + $y2) / 2.0)}]]
+        }
+    }
+    close $handle
+    return $pins
+}
+
+# xschem attribute text: braces, quotes and backslashes escaped
+proc quoted {text} {
+    return [string map [list \\ \\\\ \" \\\" \{ \\\{ \} \\\}] $text]
+}
+
+proc schematic {name rows columns cycles} {
+    global root
+    set symbol arrays/$name.sym
+    set pins [pins_of [file join $root $symbol]]
+    set elements [list "v {xschem version=3.4.7 file_version=1.2\n* Generated by tools/pattern.tcl from the array sizes. Do not edit.\n}" \
+        "G {}" "K {}" "V {}" "S {}" "E {}"]
+    lappend elements "T {Pattern bench of $name: a march on a checkerboard background on rows 0 and [expr {$rows - 1}], [llength $cycles] cycles of $timing::period ns.\nWord lines are driven from the left edge and bitlines from the bottom edge through the bench's own drivers.\nThe bitlines are sampled [format %.2f $timing::sense] ns after each read's word-line edge, and tools/pattern_check.tcl applies the 100 mV sense rule.} -400 -300 0 0 0.3 0.3 {}"
+    lappend elements "C {$symbol} 0 0 0 0 {name=xarray}"
+    set count 0
+    dict for {pin position} $pins {
+        lassign $position x y
+        set net [expr {$pin eq "VSS" ? "GND" : [string tolower $pin]}]
+        if {$pin eq "VSS"} {
+            lappend elements "C {gnd.sym} $x $y 0 0 {name=l[incr count] lab=GND}"
+            continue
+        }
+        set orientation [expr {$x <= 0 ? "0 0" : ($x >= 360 ? "0 1" : ($y <= 0 ? "1 0" : "3 0"))}]
+        lappend elements "C {lab_pin.sym} $x $y $orientation {name=l[incr count] sig_type=std_logic lab=$net}"
+    }
+    for {set r 0} {$r < $rows} {incr r} {
+        set x -300
+        set y [expr {$r * 100}]
+        lappend elements "C {res.sym} $x $y 0 0 {name=rwl$r value=$driver::wl_ohms}"
+        lappend elements "C {lab_pin.sym} $x [expr {$y - 30}] 1 0 {name=l[incr count] sig_type=std_logic lab=wl${r}_drive}"
+        lappend elements "C {lab_pin.sym} $x [expr {$y + 30}] 3 0 {name=l[incr count] sig_type=std_logic lab=wl$r}"
+    }
+    lappend elements "C {code_shown.sym} -400 [expr {$rows * 100 + 100}] 0 0 {name=stimulus only_toplevel=false value=\"[quoted [stimulus $name $rows $columns $cycles]]\"}"
+    return [join $elements \n]\n
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+file mkdir $folder
+foreach name $wanted {
+    lassign $params::arrays($name) rows columns
+    set cycles [cycles_of $rows $columns]
+    set bench pattern_[string map {array_ ""} $name]
+    write_file [file join $folder $bench.sch] [schematic $name $rows $columns $cycles]
+    write_file [file join $folder $bench.vec] [vectors $name $rows $columns $cycles]
+    puts "$bench: [llength $cycles] cycles on rows 0 and [expr {$rows - 1}] of $name"
+}
