@@ -182,13 +182,13 @@ $(BUILD)/gds/array_%.gds: arrays/build.tcl arrays/params.tcl $(ARRAY_LIBRARY) $(
 $(BUILD)/schematic/array_%.spice: arrays/array_%.sch arrays/array_%.sym $(CELL_SOURCES) $(BITCELL_PARAMS)
 	@$(call NETLIST,set top_is_subckt 1; source $(BITCELL_PARAMS),^\.subckt array_$* WL0 )
 
-# Pins on their top layer only, so that no router reaches the word-line landings inside the array
 # Pattern benches, generated with their vectors by tools/pattern.tcl and committed
 benches: $(foreach cell,$(ARRAY_CELLS),$(BUILD)/benches/pattern_$(cell:array_%=%).spice)
 
 $(BUILD)/benches/pattern_%.spice: benches/pattern_%.sch benches/pattern_%.vec arrays/array_%.sch arrays/array_%.sym $(CELL_SOURCES) $(BITCELL_PARAMS)
 	@$(call NETLIST,source $(BITCELL_PARAMS),^xarray wl0 )
 
+# Pins on their top layer only, so that no router reaches the word-line landings inside the array
 $(BUILD)/lef/array_%.lef: $(BUILD)/gds/array_%.gds tools/lef.tcl
 	$(call RUN_MAGIC,tools/lef.tcl,lef_array_$*,CELL=array_$* CLASS=BLOCK LEF_OPTIONS=-toplayer)
 

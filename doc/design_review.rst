@@ -86,7 +86,7 @@ Findings
      - The extracted word line holds only wiring capacitance, so 0.38 R C from it is 3.8 times below the simulated far-end delay.
      - medium
      - The word-line capacitance is split into wiring, checked against the extracted capacitors, and effective gate capacitance, checked against a hand figure from the gate area. The bitline has the same split.
-     - ``make array-rc`` (in ``make test``) on WL0 and BL0 of the 16x16: word-line wiring 5.42 fF extracted against 6.24 fF by hand (0.30 fF a cell), effective access gate 0.478 fF a gate from the charge of one ngspice run of the extracted row against 0.561 fF by hand from the gate area (0.96 and 1.12 fF a cell), bitline wiring 12.00 fF extracted against 14.48 fF by hand, with 4.40 fF of drain junctions given apart. Each must lie within 0.65 to 1.35 of its hand figure. The figures and their run are in ``doc/array_rc.rst``. The delay comparison comes with the ``wl_delay`` bench (``part:bench/pattern``).
+     - ``make array-rc`` (in ``make test``) on WL0 and BL0 of the 16x16: word-line wiring 5.42 fF extracted against a hand figure of 6.24 fF (0.30 fF a cell), effective access gate 0.478 fF a gate from the charge of one ngspice run of the extracted row against a hand figure of 0.561 fF from the gate area (0.96 and 1.12 fF a cell), bitline wiring 12.00 fF extracted against a hand figure of 14.48 fF, with 4.40 fF of drain junctions given apart. Each must lie within 0.65 to 1.35 of its hand figure. The figures and their run are in ``doc/array_rc.rst``. The delay comparison comes with the ``wl_delay`` bench (``part:bench/pattern``).
    * - R15
      - A dummy row tiled on its own pitch is 1.89 um short of a strapped 8-column row and lands its bitlines 5 nm onto the live ones.
      - medium

@@ -15,7 +15,7 @@ namespace eval sizing {
     # within 3 mV at 0.5 to 0.7 um, so the margins hold the model error with room for wiring.
     # Only one point of those runs is kept: tests/test_sizing_spice.tcl holds the hand read SNM
     # to the spread below against the butterfly bench at sf, 1.4 V, 125 C, where it measured
-    # 182 mV by hand against 197 mV in ngspice (15 mV low) at a 0.65 um pull-down.
+    # 182 mV from the hand equations against 197 mV in ngspice (15 mV low) at a 0.65 um pull-down.
     variable read_error_low -0.037
     variable read_error_high 0.018
     variable read_margin 0.040
