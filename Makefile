@@ -230,11 +230,16 @@ SIGNOFF_CONFIGS := bitcell primitives array
 SCHEMATIC_BENCHES := $(BENCHES) $(addprefix svt_,$(TWIN_BENCHES))
 TIMED = start=$$(date +%s); $(1); code=$$?; echo "$(2): $$(( $$(date +%s) - start )) s, exit $$code" | tee -a $(BUILD)/tests/wall_times.log; [ $$code -eq 0 ]
 
-signoff: views $(WL_DELAY_BENCH)
-	@mkdir -p $(BUILD)/tests
+signoff:
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
-	    $(call TIMED,signoff run signoff/$$config.toml -j $(JOBS),signoff run $$config) || status=1; \
+	    $(MAKE) --no-print-directory signoff-$$config || status=1; \
 	done; exit $$status
+
+.PHONY: $(addprefix signoff-,$(SIGNOFF_CONFIGS))
+
+$(addprefix signoff-,$(SIGNOFF_CONFIGS)): signoff-%: views $(WL_DELAY_BENCH)
+	@mkdir -p $(BUILD)/tests
+	@$(call TIMED,signoff run signoff/$*.toml -j $(JOBS),signoff run $*)
 
 # Figures before extraction, gated against signoff/pending (signoff sim reads no pending list)
 schematic-gate: views
@@ -314,21 +319,33 @@ tests: views
 	@mkdir -p $(BUILD)/tests
 	@set -o pipefail; TEST_JOBS=$(JOBS) tclsh tests/run.tcl | tee $(BUILD)/tests/summary.log
 
-# Every step runs; the target fails at the end if any did
+# Every step runs; the target fails at the end if any did. The array's sign-off is the longest step, and
+# for parts of it signoff keeps only one core busy: the word-line delay run after the last pattern runs,
+# and the faults, each of which it runs on one core (the 12 runs of wl_poly_open one after another). So
+# it starts first, in the background with its output in a log, and the own tests run beside it at the
+# lowest priority (nice 19), which takes those idle cores and hardly slows the pattern runs. The tests
+# count no seconds. The other sign-off runs, which have signoff's time-outs, run at normal priority.
+ARRAY_SIGNOFF_LOG := $(BUILD)/logs/signoff_array.log
+
 test:
-	@mkdir -p $(BUILD)/tests; rm -f $(BUILD)/tests/wall_times.log; status=0; \
-	$(MAKE) --no-print-directory views || status=1; \
-	$(MAKE) --no-print-directory tests || status=1; \
-	$(MAKE) --no-print-directory signoff || status=1; \
+	@mkdir -p $(BUILD)/tests $(BUILD)/logs; rm -f $(BUILD)/tests/wall_times.log; status=0; \
+	$(MAKE) --no-print-directory views $(WL_DELAY_BENCH) || status=1; \
+	echo "== signoff run array, in the background (its log follows the other runs)"; \
+	{ $(call TIMED,signoff run signoff/array.toml -j $(JOBS),signoff run array); } >$(ARRAY_SIGNOFF_LOG) 2>&1 & array=$$!; \
+	nice -n 19 $(MAKE) --no-print-directory tests || status=1; \
+	$(MAKE) --no-print-directory signoff-bitcell || status=1; \
+	$(MAKE) --no-print-directory signoff-primitives || status=1; \
+	$(MAKE) --no-print-directory schematic-gate || status=1; \
+	echo "== the kit's SRAM cell beside ours (printed only)"; \
+	$(MAKE) --no-print-directory kit-peer || status=1; \
+	wait $$array || status=1; \
+	echo "== signoff run array"; cat $(ARRAY_SIGNOFF_LOG); \
 	echo "== behavioural model against the pattern runs"; \
 	$(MAKE) --no-print-directory model || status=1; \
 	echo "== second figures of the arrays (extracted netlists against hand figures)"; \
 	$(MAKE) --no-print-directory array-rc || status=1; \
 	echo "== read-current gain over the standard-Vt twin (sign-off run, extracted)"; \
 	tclsh tools/gain_table.tcl $(BUILD)/signoff/bitcell/spec/values.csv || status=1; \
-	$(MAKE) --no-print-directory schematic-gate || status=1; \
-	echo "== the kit's SRAM cell beside ours (printed only)"; \
-	$(MAKE) --no-print-directory kit-peer || status=1; \
 	echo "== datasheet from the runs above"; \
 	$(MAKE) --no-print-directory datasheet DATASHEET=$(BUILD)/datasheet/datasheet.rst || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \

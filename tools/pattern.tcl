@@ -136,6 +136,12 @@ proc stimulus {name rows columns cycles} {
     lappend lines "* supply and bench drivers (ideal, bench only)"
     lappend lines "vsupply vdd 0 \{vdd\}"
     lappend lines ".model bitline_switch sw vt=0.5 vh=0.1 ron=$driver::switch_on roff=1e12"
+    # A layout fault can leave a net with no DC path, such as the far piece of a cut word line, which
+    # touches only gates. ngspice's operating point then fails every method, and the run of the word-line
+    # open spent about 650 Newton iterations before its transient started. A shunt of 1e12 ohm from each
+    # node to ground gives such a net a DC level. On the clean 8x8 at tt, 1.4 V, -40 C it moved no sampled
+    # bitline by more than 10 uV (design review R13).
+    lappend lines ".option rshunt=1e12"
 
     # Sources swing to {vdd} in the waveform itself. A controlled source scaling a unit waveform stops
     # ngspice's KLU solver at the first time step ("timestep too small").
