@@ -313,6 +313,48 @@ mc: views
 	tclsh tools/mismatch.tcl --samples $(SAMPLES) $(MISMATCH_OUT) || status=1; \
 	exit $$status
 
+# ---- corner crossings: each block's shortest bench past the sign-off grid, outside CI
+# (doc/corner_crossings.rst). Each run leaves command.txt, the command that made it, in its folder, and
+# tools/crossings.tcl writes the tables from the runs in the order given. signoff sim exits 1 whenever a
+# row misses, stretch rows too, so its exit code is printed and the tables judge the figures.
+
+.PHONY: crossings
+
+CROSSINGS := $(BUILD)/crossings
+CROSSING_TABLES ?= doc/corner_crossings_tables.rst
+CROSSING_POINTS := --at vdd=1.4,1.95 --at temp=-40,125
+CROSSING_CORNERS := tt ss ff sf fs
+CROSSING_ARRAY_CORNERS := tt ss ff sf fs ff_rc_high ss_rc_low tt_rc_high tt_rc_low
+CROSSING_WIRING_CORNERS := ff_wire_high ss_wire_low tt_wire_high tt_wire_low ss_wire_high
+CROSSING_BITCELL_BENCHES := butterfly write_trip read_current leakage
+
+crossings: views $(WL_DELAY_BENCH)
+	@mkdir -p $(CROSSINGS); folders=""; \
+	run() { name=$$1; shift; folder=$(CROSSINGS)/$$name; rm -rf $$folder; \
+	    echo "== $$name: signoff sim $$*"; \
+	    signoff sim "$$@" -j $(JOBS) --out $$folder >$(CROSSINGS)/$$name.log 2>&1; code=$$?; \
+	    grep -E '^row ' $(CROSSINGS)/$$name.log; echo "signoff sim exited $$code"; \
+	    mkdir -p $$folder && echo "signoff sim $$*" >$$folder/command.txt; folders="$$folders $$folder"; }; \
+	for corner in $(CROSSING_CORNERS); do \
+	    run bitcell_$$corner signoff/bitcell.toml $(CROSSING_BITCELL_BENCHES) --corner $$corner $(CROSSING_POINTS) --samples 0; \
+	done; \
+	for temp in -40 125; do \
+	    run mismatch_read_snm_sf_$$temp signoff/bitcell.toml butterfly --samples $(SAMPLES) --corner sf --at vdd=1.4 --at temp=$$temp --seed 0; \
+	done; \
+	run mismatch_write_trip_fs_125 signoff/bitcell.toml write_trip --samples $(SAMPLES) --corner fs --at vdd=1.4 --at temp=125 --seed 0; \
+	for corner in $(CROSSING_CORNERS); do \
+	    run mirror_$$corner signoff/crossings_primitives.toml mirror --corner $$corner $(CROSSING_POINTS); \
+	done; \
+	for corner in $(CROSSING_ARRAY_CORNERS); do \
+	    run array_8x8_$$corner signoff/crossings_array.toml pattern_8x8 --corner $$corner $(CROSSING_POINTS); \
+	done; \
+	for corner in $(CROSSING_WIRING_CORNERS); do \
+	    run array_8x8_$$corner signoff/crossings_array.toml pattern_8x8_wiring --corner $$corner $(CROSSING_POINTS); \
+	done; \
+	run array_8x8_tt_wire_nominal signoff/crossings_array.toml pattern_8x8_wiring --corner tt_wire_nominal --at vdd=1.4 --at temp=-40; \
+	run array_16x16_ss_wire_high signoff/crossings_array.toml pattern_16x16_wiring wl_delay_16x16_wiring --corner ss_wire_high --at vdd=1.4 --at temp=125; \
+	tclsh tools/crossings.tcl -out $(CROSSING_TABLES) $$folders
+
 # ---- tests
 
 tests: views

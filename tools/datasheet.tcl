@@ -176,6 +176,7 @@ proc datasheet::read_config {tree name} {
     }
     set rows {}
     set corners {}
+    set corner_keys [dict create]
     set benches {}
     set cells {}
     set goals {}
@@ -221,6 +222,7 @@ proc datasheet::read_config {tree name} {
                 }
                 {\[\[corner\]\]#*} {
                     lappend corners [dict get $keys name]
+                    dict set corner_keys [dict get $keys name] $keys
                 }
                 {\[\[bench\]\]#*} {
                     lappend benches [dict get $keys name]
@@ -243,7 +245,7 @@ proc datasheet::read_config {tree name} {
         }
         lappend names [dict get $row name]
     }
-    return [dict create name $name rows $rows corners $corners benches $benches cells $cells goals $goals]
+    return [dict create name $name rows $rows corners $corners corner_keys $corner_keys benches $benches cells $cells goals $goals]
 }
 
 # How many values a row must hold in a run: one for a drawn figure or a statistic, else one for
@@ -735,30 +737,8 @@ proc datasheet::mismatch_section {run config values_path report} {
         error "signoff/[dict get $config name].toml has no row read_snm_mc_mean"
     }
     lassign [split [dict get $row figure] .] bench figure
-    set prefix "[string map {" " _ = _} $where]_sample_"
-    set samples_found {}
-    for {set index 1} {$index <= $samples} {incr index} {
-        set folder [file join $run spec $bench $prefix$index]
-        set text [slurp [file join $folder post.log] "post log of sample $index"]
-        set found [regexp -all -inline -line "^$figure = (\\S+)\$" $text]
-        if {[llength $found] != 2 || ![finite [lindex $found 1]]} {
-            error "$folder/post.log does not give $figure once as a number"
-        }
-        lappend samples_found [lindex $found 1]
-    }
-    if {[llength [glob -nocomplain -directory [file join $run spec $bench] $prefix*]] != $samples} {
-        error "[file join $run spec $bench] holds other than $samples folders $prefix*"
-    }
-    set sum 0.0
-    foreach value $samples_found {
-        set sum [expr {$sum + $value}]
-    }
-    set again_mean [expr {$sum / $samples}]
-    set squares 0.0
-    foreach value $samples_found {
-        set squares [expr {$squares + ($value - $again_mean) ** 2}]
-    }
-    set again_sigma [expr {sqrt($squares / ($samples - 1))}]
+    set samples_found [sample_values $run $bench $figure $where $samples]
+    lassign [mean_sigma $samples_found] again_mean again_sigma
     if {abs($again_mean - $mean) > 1e-3 || abs($again_sigma - $sigma) > 1e-3} {
         error "the $samples sample runs give a mean of $again_mean and a sigma of $again_sigma mV, values.csv $mean and $sigma"
     }
@@ -771,7 +751,45 @@ proc datasheet::mismatch_section {run config values_path report} {
     }
     return [dict create mean $mean sigma $sigma four $four samples $samples where $where values $samples_found \
         least [tcl::mathfunc::min {*}$samples_found] greatest [tcl::mathfunc::max {*}$samples_found] \
-        folder [file join $run spec $bench $prefix*]]
+        folder [file join $run spec $bench "[string map {" " _ = _} $where]_sample_*"]]
+}
+
+# The figure that each mismatch sample run of a bench printed in its post.log, samples 1 to N at one
+# point; the bench's folder must hold exactly those N sample folders
+proc datasheet::sample_values {run bench figure where samples} {
+    set prefix "[string map {" " _ = _} $where]_sample_"
+    set values {}
+    for {set index 1} {$index <= $samples} {incr index} {
+        set folder [file join $run spec $bench $prefix$index]
+        set text [slurp [file join $folder post.log] "post log of sample $index"]
+        set found [regexp -all -inline -line "^$figure = (\\S+)\$" $text]
+        if {[llength $found] != 2 || ![finite [lindex $found 1]]} {
+            error "$folder/post.log does not give $figure once as a number"
+        }
+        lappend values [lindex $found 1]
+    }
+    if {[llength [glob -nocomplain -directory [file join $run spec $bench] $prefix*]] != $samples} {
+        error "[file join $run spec $bench] holds other than $samples folders $prefix*"
+    }
+    return $values
+}
+
+# Mean and sample standard deviation (N - 1) of two or more values
+proc datasheet::mean_sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "a mean and sigma need two or more values, not $count"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
 }
 
 # Largest square of one lobe of a butterfly, with its lower left corner, by the direct search of

@@ -19,6 +19,7 @@ Other targets:
 |---|---|
 | `make characterise` | runs the full forms of the bitcell benches (finer steps than CI) on the extracted netlists and prints the read-current gain table |
 | `make mc SAMPLES=N` | read SNM over N fixed-seed mismatch samples at tt (default 200), with its mean, sigma and mean minus four sigma |
+| `make crossings` | runs each block's shortest bench past the sign-off grid, outside CI, and writes the tables of `doc/corner_crossings.rst` |
 | `make sizing` | prints the hand-equation sizing of the bitcell; `make sizing WRITE=--write` writes the sizes into `cells/bitcell_dvt/params.tcl` |
 | `make constants` | measures the device constants that the sizing uses again from the kit's models |
 | `make update-lef` | copies freshly built LEF views over the committed ones in `lef/` after a layout change |
