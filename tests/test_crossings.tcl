@@ -143,6 +143,15 @@ case "a mirror ratio just over its upper limit misses, judged against the primit
     expect {[string first mirror_iout $text] < 0} "the stretch row is left out"
 }
 
+case "a run at a corner's own supply is no sign-off point of a row held at other supplies" {
+    set run [make_run own_vdd "signoff sim signoff/bitcell.toml read_current leakage --corner ss --at temp=125" \
+        [list [list read_current "ss temp=125.0" 50 uA] [list leakage "ss temp=125.0" 1 nA] [list leakage_all_corners "ss temp=125.0" 1 nA]]]
+    lassign [tables $run] code text
+    expect {$code == 0} "exit 0: $text"
+    set line [table_line $text read_current "ss, 125 °C"]
+    expect {[lindex $line 4] eq "no"} "ss at 1.8 V is not a point of the 1.4 V row: $line"
+}
+
 # Mismatch: a butterfly run at one point with its sample folders
 proc mismatch_run {name values} {
     set count [llength $values]

@@ -97,6 +97,17 @@ proc crossings::signoff_point {signoff row where} {
     if {$corner ni $corners || ![dict exists $signoff corner_keys $corner]} {
         return 0
     }
+    # a key of the row's points that the run did not set stands at the corner's own value
+    if {[dict exists $row at]} {
+        foreach key [dict keys [dict get $row at]] {
+            if {![dict exists $point $key]} {
+                if {![dict exists $signoff corner_keys $corner $key]} {
+                    return 0
+                }
+                dict set point $key [dict get $signoff corner_keys $corner $key]
+            }
+        }
+    }
     dict for {key value} [dict remove $point corner] {
         if {[dict exists $row at $key]} {
             set allowed [dict get $row at $key]
