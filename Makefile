@@ -373,7 +373,7 @@ test:
 	@mkdir -p $(BUILD)/tests $(BUILD)/logs; rm -f $(BUILD)/tests/wall_times.log; status=0; \
 	$(MAKE) --no-print-directory views $(WL_DELAY_BENCH) || status=1; \
 	echo "== signoff run array, in the background (its log follows the other runs)"; \
-	{ $(call TIMED,signoff run signoff/array.toml -j $(JOBS),signoff run array); } >$(ARRAY_SIGNOFF_LOG) 2>&1 & array=$$!; \
+	$(MAKE) --no-print-directory signoff-array >$(ARRAY_SIGNOFF_LOG) 2>&1 & array=$$!; \
 	nice -n 19 $(MAKE) --no-print-directory tests || status=1; \
 	$(MAKE) --no-print-directory signoff-bitcell || status=1; \
 	$(MAKE) --no-print-directory signoff-primitives || status=1; \

@@ -357,6 +357,10 @@ foreach {name row value status margin} {
     }} $row $value $status $margin]
 }
 
+case_error "a margin of a row without a limit fails" {has no limit} {
+    datasheet::margin [dict create name no_limit unit mV] 5.0
+}
+
 case "a worst that every point shares is shown as all points" {
     set found [datasheet::worst [row_named $array pattern_4x4_errors] [dict create {tt vdd=1.95} 0.0 {tt vdd=1.4} 0.0]]
     expect {[datasheet::worst_point $found] eq "all 2 points"} "all 2 points, got [datasheet::worst_point $found]"

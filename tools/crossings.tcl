@@ -142,18 +142,6 @@ proc crossings::rows_of {config benches} {
     return $rows
 }
 
-# Least margin of a value to a row's limits; negative when it misses
-proc crossings::margin {row value} {
-    set margins {}
-    if {[dict exists $row min]} {
-        lappend margins [expr {$value - [dict get $row min]}]
-    }
-    if {[dict exists $row max]} {
-        lappend margins [expr {[dict get $row max] - $value}]
-    }
-    return [tcl::mathfunc::min {*}$margins]
-}
-
 # Points in the order of the configuration's corners, then by temperature and supply
 proc crossings::sorted {config points} {
     set keyed {}
@@ -212,13 +200,13 @@ proc crossings::read_run {tree folder} {
                 continue
             }
             lappend lines [dict create block [dict get $row cell] row $row where $where value $value \
-                margin [margin $row $value] signoff $in_signoff run $run]
+                margin [datasheet::margin $row $value] signoff $in_signoff run $run]
             if {[regexp {^pattern_\d+x\d+$} $bench] && $figure eq "errors"} {
                 set split [least_split $tree $folder $bench $where $value]
                 set split_row [dict create name ${bench}_least_split about "least read split at the sense time (sense rule)" \
                     unit mV min [expr {1000 * $pattern_check::sense_split}] cell [dict get $row cell]]
                 lappend lines [dict create block [dict get $row cell] row $split_row where $where value $split \
-                    margin [margin $split_row $split] signoff $in_signoff run $run]
+                    margin [datasheet::margin $split_row $split] signoff $in_signoff run $run]
             }
         }
     }
@@ -252,8 +240,8 @@ proc crossings::samples {folder row bench figure where count nominal run} {
         set worst [tcl::mathfunc::max {*}$values]
     }
     return [dict create block [dict get $row cell] row $row where $where samples $count nominal $nominal \
-        mean $mean sigma $sigma four $four worst $worst four_margin [margin $row $four] \
-        worst_margin [margin $row $worst] run $run]
+        mean $mean sigma $sigma four $four worst $worst four_margin [datasheet::margin $row $four] \
+        worst_margin [datasheet::margin $row $worst] run $run]
 }
 
 # The table of one block: its lines grouped by row in the order that the rows first appear, each row's

@@ -339,6 +339,21 @@ proc datasheet::require_rows {path config values {wanted ""}} {
     }
 }
 
+# Least margin of a value to a row's limits (min, max or both); negative when it misses
+proc datasheet::margin {row value} {
+    set margins {}
+    if {[dict exists $row min]} {
+        lappend margins [expr {$value - [dict get $row min]}]
+    }
+    if {[dict exists $row max]} {
+        lappend margins [expr {[dict get $row max] - $value}]
+    }
+    if {![llength $margins]} {
+        error "the row [dict get $row name] has no limit, so a value has no margin"
+    }
+    return [tcl::mathfunc::min {*}$margins]
+}
+
 # Worst value of a row: the least margin to its limits, with ties going to the first point in
 # sorted order so that the file's order never matters. A row without a limit must hold one value.
 proc datasheet::worst {row points} {
@@ -355,14 +370,7 @@ proc datasheet::worst {row points} {
     set best {}
     foreach where [lsort [dict keys $points]] {
         set value [dict get $points $where]
-        set margins {}
-        if {$low ne ""} {
-            lappend margins [expr {$value - $low}]
-        }
-        if {$high ne ""} {
-            lappend margins [expr {$high - $value}]
-        }
-        set margin [tcl::mathfunc::min {*}$margins]
+        set margin [margin $row $value]
         if {$best eq "" || $margin < [dict get $best margin]} {
             set best [dict create value $value where $where margin $margin ties 1]
         } elseif {$margin == [dict get $best margin]} {
