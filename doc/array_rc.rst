@@ -3,7 +3,7 @@ Array parasitics: second figures
 
 The word line of an array row is one poly line, 0.15 um wide, through every cell and strap of the row: two straps at the ends and one after the eighth live column (0.945 um each), a dummy column at each side and the live cells (1.89 um each). It is driven from a metal3 pin at the block's left edge, through a via stack down to the poly landing of the left dummy cell. Each cell hangs two access gates (``nfet_01v8_lvt``, W 0.42 um, L 0.15 um) on it, so a 16-column row carries 36 gates. A bitline is a metal2 line, 0.26 um wide, through the 16 live rows and the two dummy rows and down to the block's bottom edge, with one access drain in each of the 18 cells.
 
-``signoff extract signoff/array.toml`` writes the RC-extracted flat netlists in ``build/extracted/``. ``tools/array_rc.tcl`` checks four figures of such a netlist against hand figures that it works out from the drawn layout (``build/mag/*.mag``), the tech file's extraction rules (``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech``, nominal style) and the kit's models. The aim is to catch a factor of two, in the extraction or in our reading of it, before the array's timing is built on it.
+``signoff extract signoff/array.toml`` writes the RC-extracted flat netlists in ``build/extracted/``. ``arrays/array_rc.tcl`` checks four figures of such a netlist against hand figures that it works out from the drawn layout (``build/mag/*.mag``), the tech file's extraction rules (``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech``, nominal style) and the kit's models. The aim is to catch a factor of two, in the extraction or in our reading of it, before the array's timing is built on it.
 
 Figures
 -------
@@ -74,8 +74,8 @@ The figures were made by these runs on the work tree at commit 4231364 plus unco
 
 .. code-block:: sh
 
-   tclsh tools/array_rc.tcl                      # array_16x16, 6 s on one core
-   tclsh tools/array_rc.tcl -array array_8x8     # 5 s
+   tclsh arrays/array_rc.tcl                      # array_16x16, 6 s on one core
+   tclsh arrays/array_rc.tcl -array array_8x8     # 5 s
 
 Each prints every figure as ``name = value unit`` with its hand terms, and ends with ``array_rc: PASS`` or ``array_rc: FAIL``. It exits 1 when a figure is off the bar, and also when an input is missing or garbled, or when the netlist has no WL0 or BL0 pieces. Its files go to ``build/array_rc/ARRAY/``.
 
@@ -144,9 +144,9 @@ The hand figure comes from the bin of ``nfet_01v8_lvt`` at W 0.42 um and L 0.15 
 - the overlaps and fringe add (cgso + cgdo + 2 cf) x 0.368 um = 0.176 fF,
 - so a gate is 0.561 fF, a cell 1.12 fF and the row of 36 gates 20.2 fF. The drawn area would give 0.524 fF of channel and 0.73 fF a gate.
 
-The simulated figure is the charge of one ngspice run at tt and 27 C (``tools/array_rc.sp``, one thread). WL0 steps from 0 to 1.8 V in 10 ps through an ideal source, and the source's current is integrated to 3 ns. The charge at 2 ns must agree within 0.2 %, or the run fails as unsettled. The deck holds the extracted row: the resistors of WL0, its capacitors with their far ends grounded, and the 36 devices whose gate is on WL0 with every other terminal grounded. Every channel then forms from grounded ends, which is the condition the hand figure describes. The row draws 40.72 fC, that is 22.62 fF, and less the 5.42 fF of extracted wiring this leaves 17.20 fF. That is 0.478 fF a gate or 0.96 fF a cell, against the hand figure of 0.561 fF a gate and the 1.1 fF a cell that R14 used. It is below the hand figure because the charge over 0 to 1.8 V includes the stretch below threshold, where no channel has formed yet.
+The simulated figure is the charge of one ngspice run at tt and 27 C (``arrays/array_rc.sp``, one thread). WL0 steps from 0 to 1.8 V in 10 ps through an ideal source, and the source's current is integrated to 3 ns. The charge at 2 ns must agree within 0.2 %, or the run fails as unsettled. The deck holds the extracted row: the resistors of WL0, its capacitors with their far ends grounded, and the 36 devices whose gate is on WL0 with every other terminal grounded. Every channel then forms from grounded ends, which is the condition the hand figure describes. The row draws 40.72 fC, that is 22.62 fF, and less the 5.42 fF of extracted wiring this leaves 17.20 fF. That is 0.478 fF a gate or 0.96 fF a cell, against the hand figure of 0.561 fF a gate and the 1.1 fF a cell that R14 used. It is below the hand figure because the charge over 0 to 1.8 V includes the stretch below threshold, where no channel has formed yet.
 
-The row stands in for the whole array. The charge is read after the step has settled, when every node but WL0 is back at 0 V in the row and in the array alike, so the two can differ only by what has not settled. The whole array is too slow for CI. With every port but WL0 at 0 V, the operating point of the whole extracted 16x16 alone took 350 s and 1.4 GB on one core (a one-off ``ngspice -b`` deck with an ``op`` and nothing else), and ``tclsh tools/array_rc.tcl -whole 1`` had simulated only 0.33 ns of its 3 ns when it was stopped after 35 minutes. On the 8x8, ``tclsh tools/array_rc.tcl -array array_8x8 -whole 1`` simulates the whole array instead of the row. It drew 23.23 fC in a 357 s run, against 23.24 fC from the row (in 4 s), so the gate figure is the same to the third digit.
+The row stands in for the whole array. The charge is read after the step has settled, when every node but WL0 is back at 0 V in the row and in the array alike, so the two can differ only by what has not settled. The whole array is too slow for CI. With every port but WL0 at 0 V, the operating point of the whole extracted 16x16 alone took 350 s and 1.4 GB on one core (a one-off ``ngspice -b`` deck with an ``op`` and nothing else), and ``tclsh arrays/array_rc.tcl -whole 1`` had simulated only 0.33 ns of its 3 ns when it was stopped after 35 minutes. On the 8x8, ``tclsh arrays/array_rc.tcl -array array_8x8 -whole 1`` simulates the whole array instead of the row. It drew 23.23 fC in a 357 s run, against 23.24 fC from the row (in 4 s), so the gate figure is the same to the third digit.
 
 In a read the bitlines are precharged, and the access device on the cell's high node forms no channel. The word line's load in operation is therefore below the figure measured here.
 

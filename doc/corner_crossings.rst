@@ -59,7 +59,7 @@ digit printed, as at ``tt``, at all four points (tables below). The crossing tha
 for is not made by these keys. ``signoff/pending`` holds this as the ``tool:`` row
 ``part:study/wiring_corners``.
 
-``tools/wiring_corner.tcl`` stands in. It runs as a command bench of the study configuration. It reads
+``arrays/wiring_corner.tcl`` stands in. It runs as a command bench of the study configuration. It reads
 signoff's extracted netlist and model header, multiplies every extracted R by the corner's ``wire_r`` and
 every C by its ``wire_c``, and runs the bench's own netlist on that in ngspice. It then prints the figures
 of the bench's checker. The factors are the widest spreads among the kit's own passive corner parameters:
@@ -150,7 +150,7 @@ Rows added or listed
 - ``leakage_all_corners`` (binding, ``signoff/bitcell.toml``): the leakage limit at all five corners at
   1.95 V and 125 °C, from the fs case above.
 - ``part:study/wiring_corners`` (``signoff/pending``, ``tool:``): signoff's passive corner keys do not
-  reach the extracted wiring. The wiring corners of ``tools/wiring_corner.tcl`` stand in.
+  reach the extracted wiring. The wiring corners of ``arrays/wiring_corner.tcl`` stand in.
 - ``part:study/corner_crossings`` is dropped from ``signoff/pending``.
 
 Nothing missed a limit, so no circuit or bench was changed. In the table of worst points, a row whose

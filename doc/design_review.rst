@@ -76,7 +76,7 @@ Findings
      - With the word-line poly of row 0 opened mid-row, the far word-line node never crosses 0.7 V, and a failed measure voids the run, so neither array fault is caught.
      - high
      - Every figure of the pattern bench comes from the ports, with the bitlines sampled at the sense time. The word-line delays move to a separate bench on the clean arrays, and the open is planted in a corner word's row.
-     - The pattern bench (``tools/pattern.tcl``, ``benches/pattern_8x8.sch`` and ``pattern_16x16.sch``) samples only the ports, and ``tools/pattern_check.tcl`` counts the errors. In ``signoff run signoff/array.toml`` the ``wl_poly_open`` fault (live row 0 of the 8x8 cut in live column 3) reads 9 bits wrong at each of its 12 points (``.ci/run`` on a clean clone of commit bade57f; 6 to 9 before the pattern bench gave a floating net a DC level, R13), and the ``bl_blb_short`` entries plant a metal2 bar in one cell of live row 0 for the pattern and for LVS. ``bl_blb_short_lvs`` is caught. ``bl_blb_short_pattern`` gives no value, because signoff refuses to extract a layout whose ports are shorted, and it stands in ``signoff/pending`` as a ``tool:`` row. The word-line delays are in the ``wl_delay_16x16`` bench, which runs on the clean layout only and probes extracted pieces of WL0. Its committed schematic is checked against the current extraction before it is netlisted. Both catches held in ``.ci/run`` on clean clones of commits 9c8c311, c178333 and bade57f.
+     - The pattern bench (``arrays/pattern.tcl``, ``benches/pattern_8x8.sch`` and ``pattern_16x16.sch``) samples only the ports, and ``arrays/pattern_check.tcl`` counts the errors. In ``signoff run signoff/array.toml`` the ``wl_poly_open`` fault (live row 0 of the 8x8 cut in live column 3) reads 9 bits wrong at each of its 12 points (``.ci/run`` on a clean clone of commit bade57f; 6 to 9 before the pattern bench gave a floating net a DC level, R13), and the ``bl_blb_short`` entries plant a metal2 bar in one cell of live row 0 for the pattern and for LVS. ``bl_blb_short_lvs`` is caught. ``bl_blb_short_pattern`` gives no value, because signoff refuses to extract a layout whose ports are shorted, and it stands in ``signoff/pending`` as a ``tool:`` row. The word-line delays are in the ``wl_delay_16x16`` bench, which runs on the clean layout only and probes extracted pieces of WL0. Its committed schematic is checked against the current extraction before it is netlisted. Both catches held in ``.ci/run`` on clean clones of commits 9c8c311, c178333 and bade57f.
    * - R13
      - A 16x16 pattern run at 24 cycles and 30 ps takes about 850 s, so CI on 2 cores needs about 140 minutes.
      - high
@@ -111,4 +111,4 @@ Case 1 is that the pattern rows pass a read whose bitline split is far too small
 
 We will build this rule into the pattern bench. A read bit counts as correct only when its split at the sense time is at least 100 mV in the expected direction. This holds at every column and every sign-off point, and a smaller split is counted as an error.
 
-``tools/pattern_check.tcl`` applies this rule to every read bit of the pattern bench, and its tests hold a 99 mV split as an error and 100 mV and 101 mV as correct, for both stored values, and a 150 mV split the wrong way as an error. In ``.ci/run`` on a clean clone of commit c178333 every read bit of both arrays met it at all 12 points of each pattern row. The least split was 1038.1 mV in the 8x8 (ss, 125 C, 1.4 V, column 7) and 653.3 mV in the 16x16 (ss, 125 C, 1.4 V, column 15). The sense time has 306 ps of margin over the far column's 100 mV time at that point (``wl_sense_margin``). The behavioural model's reads agree with every read bit of all 24 pattern runs (``make model``).
+``arrays/pattern_check.tcl`` applies this rule to every read bit of the pattern bench, and its tests hold a 99 mV split as an error and 100 mV and 101 mV as correct, for both stored values, and a 150 mV split the wrong way as an error. In ``.ci/run`` on a clean clone of commit c178333 every read bit of both arrays met it at all 12 points of each pattern row. The least split was 1038.1 mV in the 8x8 (ss, 125 C, 1.4 V, column 7) and 653.3 mV in the 16x16 (ss, 125 C, 1.4 V, column 15). The sense time has 306 ps of margin over the far column's 100 mV time at that point (``wl_sense_margin``). The behavioural model's reads agree with every read bit of all 24 pattern runs (``make model``).

@@ -3,7 +3,7 @@ The kit's SRAM cell as a peer
 
 The kit ships a 6T cell of its own, ``sky130_fd_bd_sram__sram_sp_cell_opt1``, drawn under the SRAM core rules of the process with the special SRAM devices. We run it through our own DC benches at the points of the specification, beside ``bitcell_dvt`` and ``bitcell_svt``, so that the three cells can be read side by side. The peer gates nothing and is no row of any sign-off configuration. It is read from ``$PDK_ROOT/sky130_fd_bd_sram/cells/sram_sp_cell_opt1/`` at run time and never copied into the repository.
 
-``tools/kit_peer.tcl`` does the whole job. It takes the decks and post scripts of the benches from ``signoff/bitcell.toml`` (``butterfly``, ``write_trip``, ``read_current``, ``leakage``), the rows and their points from ``signoff/bitcell.limits.toml`` (``hold_snm``, ``read_snm``, ``write_trip``, ``read_current``, ``leakage``) and runs every cell on its schematic netlist at every point. That is 72 runs for each cell, because one butterfly run gives both SNM figures.
+``cells/bitcell_dvt/kit_peer.tcl`` does the whole job. It takes the decks and post scripts of the benches from ``signoff/bitcell.toml`` (``butterfly``, ``write_trip``, ``read_current``, ``leakage``), the rows and their points from ``signoff/bitcell.limits.toml`` (``hold_snm``, ``read_snm``, ``write_trip``, ``read_current``, ``leakage``) and runs every cell on its schematic netlist at every point. That is 72 runs for each cell, because one butterfly run gives both SNM figures.
 
 The cells
 ---------
@@ -84,7 +84,11 @@ Runs
 
 Each run folder under ``build/kit_peer/runs/CELL/BENCH/POINT/`` holds a ``run.sp`` laid out as signoff's own: the model section of ``libs.tech/combined/sky130.lib.spice`` written out as ``.include`` lines, ``.temp``, ``.param vdd``, the cells, and the bench deck without its title and its own copies of our cells, with ``xdut`` bound to the cell. ngspice starts from the same ``.spiceinit`` lines as in signoff (one thread, ``ngbehavior=hsa``). Written out this way, a run of the kit's library loads in about 0.4 s, against about 4 s through ``.lib``. The post scripts are signoff's (``tools/snm.tcl``, ``tools/cell_figures.tcl``), and the leakage figure is read from the ngspice log.
 
-A run fails the tool when ngspice exits non-zero or times out, when its log holds an error, when it ran no analysis or ran one at another temperature, when a post script fails, and when a figure is missing, printed twice, or not a finite number. The benches' figures for a state that was not held (a write trip of -1 mV, a read current of 0 uA, a leakage of 1e9 nA) fail it too. On any failure no ``peer.csv`` is written.
+Every run is bounded by counts, never by time. The deck carries ``.options itl1=200 itl2=200 gminsteps=10 srcsteps=10``, and the ``.spiceinit`` ends with ``optran 1 10 10 0 10u 0``. ngspice's default gmin and source stepping adapt their step and can shrink it almost without end, and its transient operating point (on by default in ngspice 45) runs a transient whose time points no count bounds. With more than one step both ladders are fixed instead (gmin from 1e-2 S down to 1e-12 S in factors of 10, the sources in tenths), and the step size of 0 in ``optran`` switches the transient off. An operating point then takes at most 200 + 11 x 200 + 200 + 11 x 200 = 4800 Newton iterations, and a sweep point 200 more. The tool refuses a bench deck that runs a transient or loops in its control block, and a run with an analysis of more than 1000 points fails (the benches sweep 281 to 393 points).
+
+At ngspice's own 100 and 50 iterations the fixed gmin ladder found no solution past the flip in the kit cell's write trip at ss, 1.4 V, -40 C, so both counts are 200. With them every run converges, and every figure is that of the adaptive stepping but one point of the twin's write trip (587.767 mV at sf, 1.4 V, -40 C, against 587.766 mV), which is not a worst figure.
+
+A run fails the tool when ngspice exits non-zero, when its log holds an error, when it ran no analysis or ran one at another temperature, when a post script fails, and when a figure is missing, printed twice, or not a finite number. The benches' figures for a state that was not held (a write trip of -1 mV, a read current of 0 uA, a leakage of 1e9 nA) fail it too. On any failure no ``peer.csv`` is written.
 
 Against ``signoff sim signoff/bitcell.toml BENCH --schematic --samples 0``, the peer runs of ``bitcell_dvt`` and ``bitcell_svt`` gave the same figures to the digits that signoff prints at every point tried: the butterfly of ``bitcell_dvt`` at sf, 1.4 V, 125 C, the twin's butterfly and both write trips at fs, 1.4 V, -40 C, the read current at ss, 1.4 V, 125 C and both leakages at ff, 1.95 V, 125 C. The test holds the butterfly at sf, 1.4 V, 125 C to signoff's figure within 1 uV.
 
@@ -93,7 +97,7 @@ Figures
 
 Worst over each row's points, least for a min row and greatest for a max row. The limits are those of our own cell and are given only for reading.
 
-.. list-table:: ``tclsh tools/kit_peer.tcl -jobs 2`` on the work tree of commit 9c8c311 with the tool added
+.. list-table:: ``kit_peer.tcl -jobs 2`` on the work tree of commit 9c8c311 with the tool added
    :header-rows: 1
    :widths: 17 8 8 20 20 27
 
@@ -191,7 +195,7 @@ Commands
 
 .. code-block:: sh
 
-   tclsh tools/kit_peer.tcl -jobs 2          # needs make views; writes build/kit_peer/
+   tclsh cells/bitcell_dvt/kit_peer.tcl -jobs 2   # needs make views; writes build/kit_peer/
    tclsh tests/run.tcl tests/test_kit_peer.tcl
 
 The 216 runs took 42 to 56 s on two cores (``taskset -c 2-7``, other jobs on the machine), and the tests about 3 s.

@@ -6,7 +6,7 @@ The word line of a 16-column row is 36.9 um of poly with 36 access gates on it, 
 Bench
 -----
 
-``tools/wl_delay.tcl`` writes ``benches/wl_delay_16x16.sch`` from the extracted netlist in ``build/extracted/``. It picks two pieces of WL0 by their resistance from the port, found by solving the extracted network: the gate of the nearer access device of column 0 (560 ohm) and the gate of the farther access device of column 15 (9605 ohm). The word-line driver (100 ohm), the bitline switches and the cycle timing are read from ``tools/pattern.tcl``, so the two benches keep the same drive and timing. Because the probes are named after the extraction, the Makefile runs ``tclsh tools/wl_delay.tcl -check 1`` before netlisting the bench, and the build fails when the committed schematic no longer names the pieces of the current extraction.
+``arrays/wl_delay.tcl`` writes ``benches/wl_delay_16x16.sch`` from the extracted netlist in ``build/extracted/``. It picks two pieces of WL0 by their resistance from the port, found by solving the extracted network: the gate of the nearer access device of column 0 (560 ohm) and the gate of the farther access device of column 15 (9605 ohm). The word-line driver (100 ohm), the bitline switches and the cycle timing are read from ``arrays/pattern.tcl``, so the two benches keep the same drive and timing. Because the probes are named after the extraction, the Makefile runs ``tclsh arrays/wl_delay.tcl -check 1`` before netlisting the bench, and the build fails when the committed schematic no longer names the pieces of the current extraction.
 
 Row 0 runs five cycles of 2 ns at a 50 ps step:
 
@@ -38,7 +38,7 @@ Times are taken from the 50 % point of the word-line source. The sense time is t
 Rows
 ----
 
-The bench's rows are our own, in ``signoff/array.toml``, and all are held at ss, 1.4 V and 125 C, where the far column of the pattern runs is slowest. One run then serves the sense margin, the edge order and the second figures. A second figure is the simulated value over the hand value and must lie between 0.65 and 1.35, as in *Array parasitics: second figures*. The ratios come from ``tools/wl_delay_check.tcl``, the bench's post script, which also writes its working to ``wl_delay_check.txt`` in the run folder.
+The bench's rows are our own, in ``signoff/array.toml``, and all are held at ss, 1.4 V and 125 C, where the far column of the pattern runs is slowest. One run then serves the sense margin, the edge order and the second figures. A second figure is the simulated value over the hand value and must lie between 0.65 and 1.35, as in *Array parasitics: second figures*. The ratios come from ``arrays/wl_delay_check.tcl``, the bench's post script, which also writes its working to ``wl_delay_check.txt`` in the run folder.
 
 .. list-table:: Figures at ss, 1.4 V, 125 C from ``.ci/run`` on a clean clone of commit c178333, and at tt, 1.8 V, 27 C from the same on commit 9c8c311 (rows then held at tt)
    :header-rows: 1
@@ -100,7 +100,7 @@ At ss, 1.4 V and 125 C the near gate reaches 50 % 4.6 ps after the source and th
 Hand figures
 ------------
 
-The hand figures are those of *Array parasitics: second figures*: 9605 ohm from the pin to the far gate, 6.24 fF of word-line wiring, and 0.385 fF of channel and 0.176 fF of overlaps and fringe for each of the 36 gates. The bitline is 12.00 fF of extracted wiring and 4.40 fF of drain junctions. ``tests/test_wl_delay.tcl`` holds the check's copies of these numbers to the output of ``tools/array_rc.tcl`` on the built array.
+The hand figures are those of *Array parasitics: second figures*: 9605 ohm from the pin to the far gate, 6.24 fF of word-line wiring, and 0.385 fF of channel and 0.176 fF of overlaps and fringe for each of the 36 gates. The bitline is 12.00 fF of extracted wiring and 4.40 fF of drain junctions. ``tests/test_wl_delay.tcl`` holds the check's copies of these numbers to the output of ``arrays/array_rc.tcl`` on the built array.
 
 Far-end delay
    0.38 R (C wiring + C gate). With every channel formed (20.20 fF of gates, the figure of design review R14) this gives 96.5 ps, and the simulated 72.9 ps reads 0.756. While the word line rises the bitlines are at VDD, so in each cell only the access device on the stored 0 forms a channel, and it is saturated. Taking two thirds of its channel (the Meyer model) plus the overlaps, and the overlaps alone for the device on the stored 1, the gates come to 10.96 fF and the delay to 62.8 ps, which the simulation exceeds by 16 %. The driver's 100 ohm and the 50 ps source edge are not in either hand figure.

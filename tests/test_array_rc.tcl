@@ -1,6 +1,6 @@
-# Tests of tools/array_rc.tcl: the resistor network, the picks, the bar, the hand geometry and bad inputs
+# Tests of arrays/array_rc.tcl: the resistor network, the picks, the bar, the hand geometry and bad inputs
 source [file join [file dirname [info script]] harness.tcl]
-source [file join $harness::root tools array_rc.tcl]
+source [file join $harness::root arrays array_rc.tcl]
 
 set cases [file join $harness::root tests cases array_rc]
 set scratch [file join $harness::root build tests array_rc]
@@ -109,7 +109,7 @@ case_error "a device parameter without a value fails" {garbled parameter} {
 }
 
 case_error "the tool fails when its netlist is missing" {missing input} {
-    lassign [run_in_root tclsh tools/array_rc.tcl -build [file join $scratch nothing]] code output
+    lassign [run_in_root tclsh arrays/array_rc.tcl -build [file join $scratch nothing]] code output
     expect {$code != 0} "a non-zero exit"
     error $output
 }
@@ -119,7 +119,7 @@ case_error "the tool fails on a netlist without WL0 pieces" {no WL0 pieces} {
     file mkdir [file join $build extracted] [file join $build mag]
     file copy -force [file join $cases no_word_line.spice] [file join $build extracted array_16x16.spice]
     write_text [file join $build mag array_16x16.mag] "magic\ntech sky130A\nmagscale 1 2\n"
-    lassign [run_in_root tclsh tools/array_rc.tcl -build $build] code output
+    lassign [run_in_root tclsh arrays/array_rc.tcl -build $build] code output
     expect {$code != 0} "a non-zero exit"
     error $output
 }
@@ -137,7 +137,7 @@ case_error "the built 8x8 with its word-line resistors doubled fails the resista
         lappend lines $line
     }
     write_text [file join $build extracted array_8x8.spice] [join $lines \n]
-    lassign [run_in_root tclsh tools/array_rc.tcl -array array_8x8 -build $build] code output
+    lassign [run_in_root tclsh arrays/array_rc.tcl -array array_8x8 -build $build] code output
     expect {$code == 1} "exit 1, got $code"
     expect {[regexp -line {^array_rc: FAIL, 1 of 4 figures} $output]} "one figure off the bar in: $output"
     error $output

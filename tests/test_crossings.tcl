@@ -1,8 +1,8 @@
-# Corner-crossing study: the tables of tools/crossings.tcl and the wiring scaling of tools/wiring_corner.tcl
+# Corner-crossing study: the tables of tools/crossings.tcl and the wiring scaling of arrays/wiring_corner.tcl
 
 source [file join [file dirname [info script]] harness.tcl]
-source [file join $harness::root tools wiring_corner.tcl]
-source [file join $harness::root tools pattern_check.tcl]
+source [file join $harness::root arrays wiring_corner.tcl]
+source [file join $harness::root arrays pattern_check.tcl]
 
 set scratch [file join /tmp test_crossings_[pid]]
 file delete -force $scratch

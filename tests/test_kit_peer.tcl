@@ -1,7 +1,7 @@
-# The kit cell's peer runs (tools/kit_peer.tcl)
+# The kit cell's peer runs (cells/bitcell_dvt/kit_peer.tcl)
 
 source [file join [file dirname [info script]] harness.tcl]
-source [file join $harness::root tools kit_peer.tcl]
+source [file join $harness::root cells bitcell_dvt kit_peer.tcl]
 
 set cases [file join $harness::root tests cases kit_peer]
 set build [file join $harness::root build]
@@ -112,6 +112,20 @@ case_error "a figure empty after the equals sign fails" {which is not a finite n
     peer::figure "hold_snm_mv = \n" hold_snm_mv post.log
 }
 
+# Points of an analysis
+
+case "an analysis of exactly 1000 points passes" {
+    peer::check_log [file join $cases points_1000.run.txt] 27
+}
+
+case_error "an analysis of 1001 points fails" {ran 1001 points, where a run may take 1000} {
+    peer::check_log [file join $cases points_1001.run.txt] 27
+}
+
+case_error "a garbled count of points fails" {ran x points} {
+    peer::check_log [file join $cases points_garbled.run.txt] 27
+}
+
 # Kit netlist, decks and outlines
 
 case "the kit netlist gets our port order and the latch pfet's own name" {
@@ -143,6 +157,8 @@ foreach {name file pattern} {
     "a deck without xdut fails" deck_no_dut.spice {0 instances named xdut}
     "a deck whose xdut is another cell fails" deck_other_dut.spice {instance of bitcell_svt}
     "a deck that sets vdd fails" deck_own_vdd.spice {sets vdd itself}
+    "a deck that runs a transient fails" deck_tran.spice {runs 'tran', whose steps no iteration count bounds}
+    "a deck whose control block loops fails" deck_loop.spice {runs 'while', whose steps no iteration count bounds}
 } {
     case_error $name $pattern [list peer::deck_body [file join $cases $file] bitcell_svt]
 }
@@ -170,14 +186,14 @@ case "a missing kit file fails the tool and leaves no table" {
     set out [file join $scratch nokit_out]
     file mkdir $out
     write_text [file join $out peer.csv] "stale\n"
-    lassign [run_in_root env PDK_ROOT=[file join $scratch nokit] tclsh tools/kit_peer.tcl -out $out] code output
+    lassign [run_in_root env PDK_ROOT=[file join $scratch nokit] tclsh cells/bitcell_dvt/kit_peer.tcl -out $out] code output
     expect {$code == 1} "exit 1, got $code: $output"
     expect {[regexp {the kit cell's file .*nokit.* cannot be read} $output]} "the missing file named, got '$output'"
     expect {![file exists [file join $out peer.csv]]} "no peer.csv left"
 }
 
 case "an unknown option fails the tool" {
-    lassign [run_in_root tclsh tools/kit_peer.tcl -cells 3] code output
+    lassign [run_in_root tclsh cells/bitcell_dvt/kit_peer.tcl -cells 3] code output
     expect {$code == 1 && [regexp {usage} $output]} "exit 1 with the usage, got $code: $output"
 }
 
@@ -217,6 +233,34 @@ case "the kit cell holds and reads at tt, 1.4 V, 27 C" {
     expect {[peer::run_all [list $run] 1] eq ""} "the kit run to pass"
     set figures [peer::run_figures $run]
     expect {[dict get $figures hold_snm_mv] > 0 && [dict get $figures read_snm_mv] > 0} "both lobes open, got $figures"
+}
+
+# Iteration counts
+
+case "a deck with no operating point stops at the iteration counts and fails" {
+    set folder [file join $scratch live runs no_solution]
+    file mkdir $folder
+    set lines [split [string trim [read_text [file join $cases no_solution.sp]]] \n]
+    write_text [file join $folder run.sp] [join [linsert $lines 1 [peer::option_line] ".temp 27"] \n]\n.end\n
+    set run [dict create cell bitcell_dvt bench op point {tt 1.4 27} folder $folder post "" names figure]
+    set failed [peer::run_all [list $run] 1]
+    expect {[llength $failed] == 1 && [lindex $failed 0 1] eq "ngspice failed"} "ngspice failed, got $failed"
+    set log [read_text [file join $folder run.log]]
+    foreach note {{spice3 gmin stepping failed} {source stepping failed}} {
+        expect {[string match "*$note*" $log]} "'$note' in the log"
+    }
+    expect {![regexp {dynamic gmin|Transient op} $log]} "neither adaptive gmin stepping nor the transient operating point"
+    set message ""
+    expect {[catch {peer::run_figures $run} message]} "no figure from the run"
+    expect {[regexp {simulation\(s\) aborted|Error} $message]} "the log's error named, got '$message'"
+}
+
+case "the kit cell's write trip at ss, 1.4 V, -40 C passes within the counts" {
+    set run [peer::make_run $context $peer::kit write_trip {ss 1.4 -40} trip_mv]
+    expect {[peer::run_all [list $run] 1] eq ""} "the run to pass"
+    expect {[string is double -strict [dict get [peer::run_figures $run] trip_mv]]} "a trip figure"
+    set log [read_text [file join [dict get $run folder] run.log]]
+    expect {[string match "*spice3 gmin stepping completed*" $log]} "the fixed gmin ladder used and completed"
 }
 
 file delete -force $scratch

@@ -6,7 +6,7 @@ file delete -force $scratch
 file mkdir $scratch
 
 proc generate {folder args} {
-    lassign [run_in_root tclsh tools/pattern.tcl -out $folder {*}$args] code output
+    lassign [run_in_root tclsh arrays/pattern.tcl -out $folder {*}$args] code output
     if {$code} {
         error $output
     }

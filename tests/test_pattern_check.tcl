@@ -1,4 +1,4 @@
-# Post script of the array pattern bench (tools/pattern_check.tcl)
+# Post script of the array pattern bench (arrays/pattern_check.tcl)
 
 source [file join [file dirname [info script]] harness.tcl]
 
@@ -47,7 +47,7 @@ proc check {folder {vectors_path ""}} {
     if {$vectors_path eq ""} {
         set vectors_path $::vectors
     }
-    return [run_in_root tclsh tools/pattern_check.tcl $vectors_path $folder]
+    return [run_in_root tclsh arrays/pattern_check.tcl $vectors_path $folder]
 }
 
 # Figures of a clean exit as a dict
@@ -149,7 +149,7 @@ case "a run folder without bitlines fails" {
 }
 
 case "a call without both arguments fails" {
-    lassign [run_in_root tclsh tools/pattern_check.tcl $vectors] code output
+    lassign [run_in_root tclsh arrays/pattern_check.tcl $vectors] code output
     expect {$code == 1 && [regexp {usage} $output]} "exit 1 with the usage, got $code: $output"
 }
 

@@ -1,8 +1,8 @@
-# Word-line delay bench: probe picks of tools/wl_delay.tcl and the judgements of tools/wl_delay_check.tcl
+# Word-line delay bench: probe picks of arrays/wl_delay.tcl and the judgements of arrays/wl_delay_check.tcl
 
 source [file join [file dirname [info script]] harness.tcl]
-source [file join $harness::root tools wl_delay.tcl]
-source [file join $harness::root tools wl_delay_check.tcl]
+source [file join $harness::root arrays wl_delay.tcl]
+source [file join $harness::root arrays wl_delay_check.tcl]
 
 set cases [file join $harness::root tests cases wl_delay]
 set scratch [file join /tmp test_wl_delay_[pid]]
@@ -42,7 +42,7 @@ proc run_log {name {changes {}}} {
 
 # Exit code and output of the check on these arguments
 proc check {args} {
-    return [run_in_root tclsh tools/wl_delay_check.tcl {*}$args]
+    return [run_in_root tclsh arrays/wl_delay_check.tcl {*}$args]
 }
 
 # The printed ratios of a passing check, as a dict
@@ -92,14 +92,14 @@ case_error "a pattern generator without its timing block fails" {no 'namespace e
     wl_delay::pattern_settings [file join $cases no_timing.tcl]
 }
 
-case "the pattern bench's timing and driver are read from tools/pattern.tcl" {
-    wl_delay::pattern_settings [file join $harness::root tools pattern.tcl]
+case "the pattern bench's timing and driver are read from arrays/pattern.tcl" {
+    wl_delay::pattern_settings [file join $harness::root arrays pattern.tcl]
     expect {$wl_delay::pattern::driver::wl_ohms > 0 && $wl_delay::pattern::timing::sense > 0}
 }
 
-# The check's hand figures are those that tools/array_rc.tcl works out for the built 16x16
-case "the hand figures are tools/array_rc.tcl's for the built array_16x16" {
-    lassign [run_in_root tclsh tools/array_rc.tcl -array array_16x16 -build [file join $harness::root build]] code output
+# The check's hand figures are those that arrays/array_rc.tcl works out for the built 16x16
+case "the hand figures are arrays/array_rc.tcl's for the built array_16x16" {
+    lassign [run_in_root tclsh arrays/array_rc.tcl -array array_16x16 -build [file join $harness::root build]] code output
     expect {$code == 0} "array_rc to pass: [string range $output end-300 end]"
     set printed {}
     foreach name {wl_resistance_hand wl_capacitance_hand bl_capacitance_extracted bl_junction_capacitance_hand
@@ -196,7 +196,7 @@ proc margin_lines {} {
 foreach {first second margin} {420 180 80 180 420 80 200 200 300} {
     case "the margin is taken from the later 100 mV time: $first and $second ps give $margin ps" {
         global scratch
-        wl_delay::pattern_settings [file join $harness::root tools pattern.tcl]
+        wl_delay::pattern_settings [file join $harness::root arrays pattern.tcl]
         set deck [file join $scratch margin_${first}_$second.sp]
         write_text $deck "* pick\nv1 a 0 1\nr1 a 0 1\n.control\nop\nlet sense_ps = 500\nlet t100_far0_ps = $first\nlet t100_far1_ps = $second\n[join [margin_lines] \n]\necho margin = \$&sense_margin_ps\n.endc\n.end\n"
         lassign [run_in_root ngspice -b $deck] code output

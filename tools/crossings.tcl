@@ -7,7 +7,7 @@
 # A run of signoff/crossings_NAME.toml is judged against the rows of signoff/NAME.toml, the sign-off
 # configuration that it includes; its points are marked as sign-off points where that configuration
 # runs the row there. Only binding rows with a limit are shown. A pattern row adds the least read split
-# against the sense rule of tools/pattern_check.tcl. A run with --samples N gives the mean, sigma, mean
+# against the sense rule of arrays/pattern_check.tcl. A run with --samples N gives the mean, sigma, mean
 # less (or plus) four sigma and the worst sample of each row at each of its points.
 
 source [file join [file dirname [file normalize [info script]]] datasheet.tcl]

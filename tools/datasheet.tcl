@@ -27,8 +27,11 @@ namespace eval datasheet {
     variable histogram_bin 5.0
 }
 
-foreach tool {snm cell_figures gain_table mismatch pattern_check wl_delay_check plots} {
+foreach tool {snm cell_figures gain_table mismatch plots} {
     source [file join $datasheet::tools $tool.tcl]
+}
+foreach tool {pattern_check wl_delay_check} {
+    source [file join $datasheet::tools .. arrays $tool.tcl]
 }
 
 # Small readers
@@ -804,48 +807,15 @@ proc datasheet::mean_sigma {values} {
 # tools/snm.tcl: returns {x y side} in V. It must match the rotated-axis lobe.
 proc datasheet::lobe_square {forward backward vdd side lobe} {
     variable square_tolerance
-    set q_forced {}
-    set qb_read {}
-    foreach point $forward {
-        lassign $point x y
-        lappend q_forced $x
-        lappend qb_read $y
-    }
-    set qb_forced {}
-    set q_read {}
-    foreach point $backward {
-        lassign $point y x
-        lappend qb_forced $y
-        lappend q_read $x
-    }
+    lassign [snm::split_curves $forward $backward] q_forced qb_read qb_forced q_read
     set centre [expr {[dict get [snm::rotated $forward $backward $vdd] centre] * sqrt(2.0)}]
     set start [expr {$side eq "q0" ? "second" : "first"}]
-    set steps $snm::steps
-    set grid {}
-    for {set index 0} {$index <= $steps} {incr index} {
-        lappend grid [expr {$vdd * $index / double($steps)}]
+    set grid [snm::search_grid $vdd $q_forced $qb_forced]
+    set found [snm::largest_squares $start $centre $grid $q_forced $qb_read $qb_forced $q_read $vdd]
+    if {![dict exists $found $side] || [lindex [dict get $found $side] 0] <= 0} {
+        error "the direct search finds no square in lobe $side, the rotated axes give [format %.1f [expr {1000 * $lobe}]] mV"
     }
-    set best {0.0 {}}
-    foreach value [lsort -real -unique [concat $grid $q_forced $qb_forced]] {
-        lassign [snm::corner $start $value $q_forced $qb_read $qb_forced $q_read $vdd] size across
-        if {($across < $centre) == ($side eq "q0") && $size > [lindex $best 0]} {
-            set best [list $size $value]
-        }
-    }
-    lassign $best size middle
-    set reach [expr {2.0 * $vdd / $steps}]
-    for {set index -200} {$index <= 200} {incr index} {
-        set value [expr {$middle + $reach * $index / 200.0}]
-        if {$value < 0 || $value > $vdd} {
-            continue
-        }
-        lassign [snm::corner $start $value $q_forced $qb_read $qb_forced $q_read $vdd] trial across
-        if {($across < $centre) == ($side eq "q0") && $trial > $size} {
-            set size $trial
-            set best [list $size $value]
-        }
-    }
-    lassign $best size value
+    lassign [dict get $found $side] size value
     if {abs($size - $lobe) > $square_tolerance} {
         error "the largest square of lobe $side is [format %.1f [expr {1000 * $size}]] mV, the rotated axes give [format %.1f [expr {1000 * $lobe}]] mV"
     }

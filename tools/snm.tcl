@@ -301,29 +301,9 @@ proc snm::room {xs ys along x y size} {
 # a fine grid of both curves in the original axes, with no rotation
 proc snm::square {forward backward vdd} {
     variable noise
-    variable steps
 
-    # curve 1 gives V(QB) = F(V(Q)), curve 2 gives V(Q) = G(V(QB))
-    set q_forced {}
-    set qb_read {}
-    foreach point $forward {
-        lassign $point x y
-        lappend q_forced $x
-        lappend qb_read $y
-    }
-    set qb_forced {}
-    set q_read {}
-    foreach point $backward {
-        lassign $point y x
-        lappend qb_forced $y
-        lappend q_read $x
-    }
-
-    set grid {}
-    for {set index 0} {$index <= $steps} {incr index} {
-        lappend grid [expr {$vdd * $index / double($steps)}]
-    }
-    set grid [lsort -real -unique [concat $grid $q_forced $qb_forced]]
+    lassign [split_curves $forward $backward] q_forced qb_read qb_forced q_read
+    set grid [search_grid $vdd $q_forced $qb_forced]
 
     # metastable point from G(F(x)) - x, which rises through it
     set crossings {}
@@ -348,37 +328,13 @@ proc snm::square {forward backward vdd} {
     }
     set centre [central $crossings -$vdd $vdd]
 
-    # squares from a corner on each curve, sorted to their side by x - y: from
-    # curve 2 they fill the Q = 0 lobe, from curve 1 the Q = 1 lobe, and the
-    # other way round they measure a closed lobe
+    # squares from a corner on curve 2 fill the Q = 0 lobe and from curve 1 the
+    # Q = 1 lobe; the other way round they measure a closed lobe
     set found [dict create]
-    foreach value $grid {
-        foreach start {second first} {
-            lassign [corner $start $value $q_forced $qb_read $qb_forced $q_read $vdd] size across
-            set key [list $start [expr {$across < $centre ? "q0" : "q1"}]]
-            if {![dict exists $found $key] || $size > [lindex [dict get $found $key] 0]} {
-                dict set found $key [list $size $value]
-            }
+    foreach start {second first} {
+        dict for {side best} [largest_squares $start $centre $grid $q_forced $qb_read $qb_forced $q_read $vdd] {
+            dict set found [list $start $side] $best
         }
-    }
-
-    # the best of each kind again on a fine grid two coarse steps either side,
-    # because a lobe closed by a clamped curve peaks at a kink between grid points
-    set reach [expr {2.0 * $vdd / $steps}]
-    dict for {key best} $found {
-        lassign $key start side
-        lassign $best size middle
-        for {set index -200} {$index <= 200} {incr index} {
-            set value [expr {$middle + $reach * $index / 200.0}]
-            if {$value < 0 || $value > $vdd} {
-                continue
-            }
-            lassign [corner $start $value $q_forced $qb_read $qb_forced $q_read $vdd] trial across
-            if {($across < $centre) == ($side eq "q0") && $trial > $size} {
-                set size $trial
-            }
-        }
-        dict set found $key [list $size $middle]
     }
 
     set lobes {}
@@ -396,6 +352,71 @@ proc snm::square {forward backward vdd} {
     set q0 [dict get $lobes q0]
     set q1 [dict get $lobes q1]
     return [dict create q0 $q0 q1 $q1 snm [expr {min($q0, $q1)}] centre [expr {$centre / sqrt(2.0)}]]
+}
+
+# The two curves as lists: curve 1 gives V(QB) = F(V(Q)), curve 2 gives V(Q) = G(V(QB)).
+# Returns {q_forced qb_read qb_forced q_read}.
+proc snm::split_curves {forward backward} {
+    set q_forced {}
+    set qb_read {}
+    foreach point $forward {
+        lassign $point x y
+        lappend q_forced $x
+        lappend qb_read $y
+    }
+    set qb_forced {}
+    set q_read {}
+    foreach point $backward {
+        lassign $point y x
+        lappend qb_forced $y
+        lappend q_read $x
+    }
+    return [list $q_forced $qb_read $qb_forced $q_read]
+}
+
+# Corner places of the direct search: the rail-to-rail steps and every forced point
+proc snm::search_grid {vdd q_forced qb_forced} {
+    variable steps
+    set grid {}
+    for {set index 0} {$index <= $steps} {incr index} {
+        lappend grid [expr {$vdd * $index / double($steps)}]
+    }
+    return [lsort -real -unique [concat $grid $q_forced $qb_forced]]
+}
+
+# Largest square from a corner on one curve (start second or first, as in corner) on each side
+# of the centre (x - y in V). Returns a dict side -> {size value}, side q0 or q1, with value the
+# corner's place on the curve; a side that no grid place falls on is left out.
+proc snm::largest_squares {start centre grid q_forced qb_read qb_forced q_read vdd} {
+    variable steps
+    set found [dict create]
+    foreach value $grid {
+        lassign [corner $start $value $q_forced $qb_read $qb_forced $q_read $vdd] size across
+        set side [expr {$across < $centre ? "q0" : "q1"}]
+        if {![dict exists $found $side] || $size > [lindex [dict get $found $side] 0]} {
+            dict set found $side [list $size $value]
+        }
+    }
+
+    # the best of each side again on a fine grid two coarse steps either side,
+    # because a lobe closed by a clamped curve peaks at a kink between grid points
+    set reach [expr {2.0 * $vdd / $steps}]
+    dict for {side best} $found {
+        lassign $best size middle
+        for {set index -200} {$index <= 200} {incr index} {
+            set value [expr {$middle + $reach * $index / 200.0}]
+            if {$value < 0 || $value > $vdd} {
+                continue
+            }
+            lassign [corner $start $value $q_forced $qb_read $qb_forced $q_read $vdd] trial across
+            if {($across < $centre) == ($side eq "q0") && $trial > $size} {
+                set size $trial
+                set best [list $size $value]
+            }
+        }
+        dict set found $side $best
+    }
+    return $found
 }
 
 # Largest square whose lower left corner sits on curve 2 at V(QB) = value (start

@@ -4,6 +4,10 @@ namespace eval prim {
     # Magic's internal unit in sky130A is 5 nm, the manufacturing grid
     variable grid_um 0.005
 
+    # Largest coordinate of a painted box, in um. Our largest cell, the 16x16 array, is 38.6 by
+    # 62.05 um, while a box of that size given in nm lands far beyond.
+    variable box_limit_um 200
+
     # Rules used by more than one primitive, in um
     variable rule
     array set rule {
@@ -68,8 +72,20 @@ proc prim::um {units} {
     return [format %.3f [expr {$units * $grid_um}]]
 }
 
-# Paints one layer over a box given in internal units
+# Paints one layer over a box given in internal units. Magic would paint a fraction or a size in
+# um at the wrong scale without a word, so a coordinate must be a whole number within the limit.
 proc prim::paint_box {layer x0 y0 x1 y1} {
+    variable grid_um
+    variable box_limit_um
+    set limit [expr {round($box_limit_um / $grid_um)}]
+    foreach value [list $x0 $y0 $x1 $y1] {
+        if {![string is integer -strict $value]} {
+            error "box for $layer: '$value' is not a whole number of internal units (5 nm); a size in um goes through prim::units"
+        }
+        if {abs($value) > $limit} {
+            error "box for $layer: $value internal units lies beyond $box_limit_um um, so the box is not in internal units"
+        }
+    }
     if {$x1 == $x0 || $y1 == $y0} {
         error "empty box for $layer: $x0 $y0 $x1 $y1"
     }

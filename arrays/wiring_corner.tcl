@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # An array bench with the extracted wiring scaled to a wiring corner, for the corner-crossing study
 # (doc/corner_crossings.rst); signoff/crossings_array.toml runs it as a command bench.
-#   tclsh tools/wiring_corner.tcl BENCH
+#   tclsh arrays/wiring_corner.tcl BENCH
 #
 # signoff's res and cap corner keys swap only the kit's models of resistor and capacitor devices. The
 # extracted arrays hold none: their wiring is plain R and C elements whose values Magic wrote from the
@@ -11,8 +11,8 @@
 # $SIGNOFF_WIRE_C). It multiplies every R element of the extracted netlist by wire_r and every C element
 # by wire_c, runs the bench's own netlist (build/benches/BENCH.spice, with its schematic copies of the
 # cells left out) on the scaled netlist in ngspice, and prints the figures of the bench's checker:
-# tools/pattern_check.tcl for a pattern bench, and for the word-line delay bench the deck's own figure
-# lines and those of tools/wl_delay_check.tcl.
+# arrays/pattern_check.tcl for a pattern bench, and for the word-line delay bench the deck's own figure
+# lines and those of arrays/wl_delay_check.tcl.
 # It exits 1 when an input is missing or garbled, when ngspice fails, or when the checker fails.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -138,7 +138,7 @@ proc wiring::deck_figures {log} {
 proc wiring::main {arguments} {
     global root
     if {[llength $arguments] != 1 || ![regexp {^(pattern_\w+|wl_delay_\w+)$} [lindex $arguments 0] -> bench]} {
-        error "usage: tclsh tools/wiring_corner.tcl BENCH, where BENCH is pattern_NAME or wl_delay_NAME"
+        error "usage: tclsh arrays/wiring_corner.tcl BENCH, where BENCH is pattern_NAME or wl_delay_NAME"
     }
     foreach name {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_HEADER} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -152,7 +152,7 @@ proc wiring::main {arguments} {
     set body [bench_body [slurp [file join $root build benches $bench.spice] "the bench netlist"]]
 
     set handle [open [file join $folder cells_scaled.spice] w]
-    puts $handle "* Extracted netlist with R x $r_factor and C x $c_factor, written by tools/wiring_corner.tcl"
+    puts $handle "* Extracted netlist with R x $r_factor and C x $c_factor, written by arrays/wiring_corner.tcl"
     puts $handle $cells
     close $handle
     set title "* $bench with the wiring scaled, R x $r_factor, C x $c_factor"
@@ -169,9 +169,9 @@ proc wiring::main {arguments} {
         error "ngspice reported '$line' on the scaled $bench; see [file join $folder deck.log]"
     }
     if {[string match pattern_* $bench]} {
-        set check [list tclsh [file join $root tools pattern_check.tcl] [file join $root benches $bench.vec] $folder]
+        set check [list tclsh [file join $root arrays pattern_check.tcl] [file join $root benches $bench.vec] $folder]
     } else {
-        set check [list tclsh [file join $root tools wl_delay_check.tcl] [file join $folder deck.log] \
+        set check [list tclsh [file join $root arrays wl_delay_check.tcl] [file join $folder deck.log] \
             -report [file join $folder wl_delay_check.txt]]
     }
     if {[catch {exec {*}$check 2>@1} output]} {

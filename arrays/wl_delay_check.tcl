@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Second figures of the word-line delay bench: each simulated figure over its hand figure
-#   tclsh tools/wl_delay_check.tcl RUN ?-report FILE?
+#   tclsh arrays/wl_delay_check.tcl RUN ?-report FILE?
 # RUN is the bench's ngspice log, or the signoff run folder that holds it as run.log. As the bench's
 # post script it prints only 'name = number' lines, which signoff judges against the rows of
 # signoff/array.toml; the working is written to FILE (by default wl_delay_check.txt in a run folder).
@@ -10,7 +10,7 @@
 source [file join [file dirname [file normalize [info script]]] array_rc.tcl]
 
 namespace eval wl_delay_check {
-    # Hand figures of WL0 and BL0 of array_16x16, as tools/array_rc.tcl works them out from the drawn
+    # Hand figures of WL0 and BL0 of array_16x16, as arrays/array_rc.tcl works them out from the drawn
     # layout, the tech file and the models (doc/array_rc.rst); tests/test_wl_delay.tcl holds these
     # numbers to that tool's output on the built array
     variable wl_ohms 9605.0

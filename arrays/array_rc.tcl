@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Second figures of an extracted array against hand figures
 #
-#   tclsh tools/array_rc.tcl ?-array array_16x16? ?-build build? ?-out build/array_rc/ARRAY? ?-whole 0?
+#   tclsh arrays/array_rc.tcl ?-array array_16x16? ?-build build? ?-out build/array_rc/ARRAY? ?-whole 0?
 
 namespace eval array_rc {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -1377,7 +1377,7 @@ proc array_rc::charge_run {netlist net pieces combined out {whole ""}} {
     set handle [open [file join $out row.spice] w]
     puts $handle [join $lines \n]
     close $handle
-    set deck [slurp [file join $root tools array_rc.sp]]
+    set deck [slurp [file join $root arrays array_rc.sp]]
     set deck [string map [list @MODELS@ [file join $combined sky130.lib.spice] @PORT@ $net @RISE@ $rise \
         @SUPPLY@ $supply @STEP@ $step @STOP@ $stop @MID@ $middle] $deck]
     set handle [open [file join $out deck.sp] w]

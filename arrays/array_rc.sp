@@ -1,5 +1,5 @@
 * Word-line charge of one extracted array row
-* tools/array_rc.tcl writes row.spice from the extracted netlist and fills in the fields below
+* arrays/array_rc.tcl writes row.spice from the extracted netlist and fills in the fields below
 .lib @MODELS@ tt
 .include row.spice
 .temp 27

@@ -57,11 +57,11 @@ project's configurations (`signoff/bitcell.toml` and the others) include them.
 | Path | Contents |
 |---|---|
 | `lib/primitives/` | Magic Tcl layout primitives |
-| `cells/NAME/` | parameters, layout script, schematic and symbol of each cell; `cells/bitcell_dvt/sizing.tcl` sizes the bitcell |
-| `arrays/` | array sizes, the tiling script, the schematic generator and the generated array schematics and symbols |
+| `cells/NAME/` | parameters, layout script, schematic and symbol of each cell; `cells/bitcell_dvt/sizing.tcl` sizes the bitcell and `cells/bitcell_dvt/kit_peer.tcl` runs the kit's SRAM cell beside it |
+| `arrays/` | array sizes, the tiling script, the schematic generator, the generated array schematics and symbols, and the scripts that serve only the arrays (pattern writer and checker, word-line delay bench and check, RC hand figures, wiring corners) |
 | `benches/` | xschem testbenches |
 | `lef/` | committed LEF views and the row site |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `tools/` | project scripts |
+| `tools/` | scripts that several blocks share |
 | `tests/` | own tests (`tests/run.tcl`), their inputs and the deliberate-bug patches |
 | `doc/` | design notes and the design review table |
