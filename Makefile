@@ -38,7 +38,7 @@ benches: $(foreach bench,$(BENCHES),$(BUILD)/benches/$(bench).spice $(BUILD)/ben
 characterise: views $(foreach bench,$(BENCHES),$(BUILD)/benches/$(bench)_full.spice)
 	signoff sim signoff/bitcell.toml $(BENCHES) $(addprefix svt_,$(TWIN_BENCHES)) --samples 0 -D form=_full -j $(JOBS) --out $(BUILD)/signoff/characterise >$(BUILD)/logs/characterise.log 2>&1; \
 	status=$$?; grep -E '^(row |Not a sign-off)' $(BUILD)/logs/characterise.log; \
-	tclsh tools/gain_table.tcl $(BUILD)/signoff/characterise/spec/values.csv && exit $$status
+	tclsh cells/bitcell_dvt/gain_table.tcl $(BUILD)/signoff/characterise/spec/values.csv && exit $$status
 
 # xschem exits 1 where HOME has no .xschem, and exits 0 with '?' in the netlist where a
 # tcleval() attribute fails, so the netlist is checked before it replaces the old one.
@@ -105,8 +105,8 @@ $(BUILD)/lef/bitcell_svt.lef: $(BUILD)/gds/bitcell_svt.gds tools/lef.tcl
 $(BUILD)/lef/bitcell_strap.lef: $(BUILD)/gds/bitcell_strap.gds tools/lef.tcl
 	$(call RUN_MAGIC,tools/lef.tcl,lef_bitcell_strap,CELL=bitcell_strap CLASS="CORE WELLTAP" SITE=bitcell_site)
 
-$(BUILD)/lef/site.lef: $(BUILD)/mag/bitcell_dvt_frame.tcl tools/site.tcl
-	tclsh tools/site.tcl $< $@
+$(BUILD)/lef/site.lef: $(BUILD)/mag/bitcell_dvt_frame.tcl cells/bitcell_dvt/site.tcl
+	tclsh cells/bitcell_dvt/site.tcl $< $@
 
 # Sizing from hand equations; `make sizing WRITE=--write` rewrites the sizes in params.tcl
 sizing:
@@ -114,7 +114,7 @@ sizing:
 
 # Device constants of the kit's models, measured once and committed as a test case
 constants:
-	tclsh tools/device_constants.tcl -o tests/cases/device_constants.tcl
+	tclsh cells/bitcell_dvt/device_constants.tcl -o tests/cases/device_constants.tcl
 
 # Flat extracted netlists, as signoff simulates them
 extracted: $(BUILD)/extracted/bitcell_dvt.spice
@@ -212,7 +212,34 @@ $(BUILD)/lef/array_%.lef: $(BUILD)/gds/array_%.gds tools/lef.tcl
 
 # One extraction writes both arrays' netlists
 $(foreach cell,$(ARRAY_CELLS),$(BUILD)/extracted/$(cell).spice) &: $(foreach cell,$(ARRAY_CELLS),$(BUILD)/gds/$(cell).gds $(BUILD)/schematic/$(cell).spice) $(BUILD)/schematic/bitcell_dvt.spice $(BUILD)/schematic/bitcell_strap.spice signoff/array.toml
-	signoff extract signoff/array.toml >$(BUILD)/logs/extract_array.log 2>&1 || { cat $(BUILD)/logs/extract_array.log; exit 1; }
+	signoff extract signoff/array.toml -D netlist_16x16= >$(BUILD)/logs/extract_array.log 2>&1 || { cat $(BUILD)/logs/extract_array.log; exit 1; }
+
+# The 16x16 is simulated on its own netlist: Magic's, with the small couplings between nets other than
+# the bitlines and supplies grounded at both ends (signoff/array.toml, key extracted)
+extracted: $(BUILD)/reduced/array_16x16.spice
+
+$(BUILD)/reduced/array_%.spice: $(BUILD)/extracted/array_%.spice arrays/ground_coupling.tcl
+	tclsh arrays/ground_coupling.tcl -in $< -out $@
+
+# ---- the 16x16's own netlist against Magic's: every sampled bitline at two points, within 2 mV
+
+.PHONY: netlist-check
+
+NETLIST_CHECK := $(BUILD)/netlist_check
+# Pattern runs on our netlist: those of the last sign-off run, like the model's
+NETLIST_OURS ?= $(BUILD)/signoff/array/spec/pattern_16x16
+NETLIST_POINTS := ss:1.4:125 ff:1.95:-40
+
+# The same bench on Magic's netlist (netlist_16x16 set to ""), both points at once
+netlist-check: views
+	@mkdir -p $(NETLIST_CHECK) $(BUILD)/tests; \
+	magic_run() { signoff sim signoff/array.toml pattern_16x16 -D netlist_16x16= --corner $$1 --at vdd=$$2 --at temp=$$3 -j 1 \
+	        --out $(NETLIST_CHECK)/$$1 >$(NETLIST_CHECK)/$$1.log 2>&1; echo "Magic's netlist at $$1, $$2 V, $$3 C: signoff sim exited $$?"; }; \
+	folders=""; for point in $(NETLIST_POINTS); do \
+	    IFS=: read corner vdd temp <<<"$$point"; magic_run $$corner $$vdd $$temp & \
+	    folders="$$folders $$(echo $(NETLIST_OURS)/$${corner}_temp_$${temp}*_vdd_$$vdd) $(NETLIST_CHECK)/$$corner/spec/pattern_16x16/$${corner}_temp_$${temp}.0_vdd_$$vdd"; \
+	done; wait; \
+	$(call TIMED,tclsh arrays/netlist_check.tcl benches/pattern_16x16.vec $$folders,netlist check)
 
 # ---- second figures of the arrays: word-line R and C, gate C and bitline C against hand figures
 
@@ -270,7 +297,7 @@ model: $(foreach size,$(MODEL_ARRAYS),$(BUILD)/model/tb_$(size).vvp)
 	    verilator --lint-only -Wall -GROWS=$${size%x*} -GCOLUMNS=$${size#*x} models/sram_array.v >$$lint 2>&1 && ! grep -q '^%' $$lint \
 	        || { cat $$lint; echo "lint of models/sram_array.v at $$size failed"; status=1; }; \
 	    vvp -n $(BUILD)/model/tb_$$size.vvp +vectors=benches/pattern_$$size.vec +reads=$$reads || status=1; \
-	    tclsh tools/model_bits.tcl benches/pattern_$$size.vec $$reads $(addprefix $(MODEL_RUNS)/pattern_$$size/,$(MODEL_POINTS)) || status=1; \
+	    tclsh arrays/model_bits.tcl benches/pattern_$$size.vec $$reads $(addprefix $(MODEL_RUNS)/pattern_$$size/,$(MODEL_POINTS)) || status=1; \
 	done; exit $$status
 
 # ---- the kit's SRAM cell beside ours on the same benches, printed only (doc/kit_peer.rst)
@@ -310,7 +337,7 @@ mc: views
 	@mkdir -p $(BUILD)/logs; echo "$(MISMATCH_RUN)"; status=0; \
 	$(MISMATCH_RUN) >$(BUILD)/logs/mismatch.log 2>&1 || status=1; \
 	grep -E '^(row |SIGNOFF )' $(BUILD)/logs/mismatch.log || tail -20 $(BUILD)/logs/mismatch.log; \
-	tclsh tools/mismatch.tcl --samples $(SAMPLES) $(MISMATCH_OUT) || status=1; \
+	tclsh cells/bitcell_dvt/mismatch.tcl --samples $(SAMPLES) $(MISMATCH_OUT) || status=1; \
 	exit $$status
 
 # ---- corner crossings: each block's shortest bench past the sign-off grid, outside CI
@@ -387,7 +414,7 @@ test:
 	echo "== second figures of the arrays (extracted netlists against hand figures)"; \
 	$(MAKE) --no-print-directory array-rc || status=1; \
 	echo "== read-current gain over the standard-Vt twin (sign-off run, extracted)"; \
-	tclsh tools/gain_table.tcl $(BUILD)/signoff/bitcell/spec/values.csv || status=1; \
+	tclsh cells/bitcell_dvt/gain_table.tcl $(BUILD)/signoff/bitcell/spec/values.csv || status=1; \
 	echo "== datasheet from the runs above"; \
 	$(MAKE) --no-print-directory datasheet DATASHEET=$(BUILD)/datasheet/datasheet.rst || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \

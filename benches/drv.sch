@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Data retention voltage. The hold butterfly of the butterfly bench is swept at every supply from 1.0 V down to 10 mV in 10 mV steps, with the bitlines following the supply, and each curve pair is written as drv_MV_fq.txt and drv_MV_fqb.txt. The post script tools/drv.tcl walks them down from the top with the butterfly's own SNM measure.} -640 -300 0 0 0.3 0.3 {}
+T {Data retention voltage. The hold butterfly of the butterfly bench is swept at every supply from 1.0 V down to 10 mV in 10 mV steps, with the bitlines following the supply, and each curve pair is written as drv_MV_fq.txt and drv_MV_fqb.txt. The post script cells/bitcell_dvt/drv.tcl walks them down from the top with the butterfly's own SNM measure.} -640 -300 0 0 0.3 0.3 {}
 C {cells/bitcell_dvt/bitcell_dvt.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -80 -50 0 0 {name=l1 sig_type=std_logic lab=bl}
 C {lab_pin.sym} 80 -50 0 1 {name=l2 sig_type=std_logic lab=blb}

@@ -8,7 +8,7 @@ T {Write trip of one cell with WL at VDD. The state is set by the nodeset, which
 With Q high, BL is swept down from VDD and BLB stays at VDD. Then stored is altered to 0, the circuit is reset, and BLB is swept down.
 Each sweep is a DC sweep, which holds the stored branch from one point to the next until that branch ends, so the flip is the fold of the stored state.
 Sweeping BL with Q low would only reinforce the state, which is why each side is written from its own stored 1.
-tools/cell_figures.tcl takes the flip where Q and QB cross and prints trip_mv as the lower side. A sweep that never flips gives 0 mV,
+cells/bitcell_dvt/cell_figures.tcl takes the flip where Q and QB cross and prints trip_mv as the lower side. A sweep that never flips gives 0 mV,
 and a first point where the stored node is not more than 0.8 VDD above the other gives -1 mV.} -640 -340 0 0 0.3 0.3 {}
 C {cells/bitcell_dvt/bitcell_dvt.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -80 -50 0 0 {name=l1 sig_type=std_logic lab=bl}

@@ -82,7 +82,7 @@ The corners move the kit's SRAM devices as they move ours. At ss, for example, t
 Runs
 ----
 
-Each run folder under ``build/kit_peer/runs/CELL/BENCH/POINT/`` holds a ``run.sp`` laid out as signoff's own: the model section of ``libs.tech/combined/sky130.lib.spice`` written out as ``.include`` lines, ``.temp``, ``.param vdd``, the cells, and the bench deck without its title and its own copies of our cells, with ``xdut`` bound to the cell. ngspice starts from the same ``.spiceinit`` lines as in signoff (one thread, ``ngbehavior=hsa``). Written out this way, a run of the kit's library loads in about 0.4 s, against about 4 s through ``.lib``. The post scripts are signoff's (``tools/snm.tcl``, ``tools/cell_figures.tcl``), and the leakage figure is read from the ngspice log.
+Each run folder under ``build/kit_peer/runs/CELL/BENCH/POINT/`` holds a ``run.sp`` laid out as signoff's own: the model section of ``libs.tech/combined/sky130.lib.spice`` written out as ``.include`` lines, ``.temp``, ``.param vdd``, the cells, and the bench deck without its title and its own copies of our cells, with ``xdut`` bound to the cell. ngspice starts from the same ``.spiceinit`` lines as in signoff (one thread, ``ngbehavior=hsa``). Written out this way, a run of the kit's library loads in about 0.4 s, against about 4 s through ``.lib``. The post scripts are signoff's (``tools/snm.tcl``, ``cells/bitcell_dvt/cell_figures.tcl``), and the leakage figure is read from the ngspice log.
 
 Every run is bounded by counts, never by time. The deck carries ``.options itl1=200 itl2=200 gminsteps=10 srcsteps=10``, and the ``.spiceinit`` ends with ``optran 1 10 10 0 10u 0``. ngspice's default gmin and source stepping adapt their step and can shrink it almost without end, and its transient operating point (on by default in ngspice 45) runs a transient whose time points no count bounds. With more than one step both ladders are fixed instead (gmin from 1e-2 S down to 1e-12 S in factors of 10, the sources in tenths), and the step size of 0 in ``optran`` switches the transient off. An operating point then takes at most 200 + 11 x 200 + 200 + 11 x 200 = 4800 Newton iterations, and a sweep point 200 more. The tool refuses a bench deck that runs a transient or loops in its control block, and a run with an analysis of more than 1000 points fails (the benches sweep 281 to 393 points).
 

@@ -1,7 +1,7 @@
 # Leakage and drv benches on the schematic netlist, the drv post script and the no-nodeset fault
 
 source [file join [file dirname [info script]] harness.tcl]
-source [file join $harness::root tools drv.tcl]
+source [file join $harness::root cells bitcell_dvt drv.tcl]
 
 set cases [file join $harness::root tests cases drv]
 set scratch [file join /tmp test_benches_leak_[pid]]
@@ -260,7 +260,7 @@ proc write_steps {name steps} {
 }
 
 proc post {folder} {
-    return [run_in_root tclsh tools/drv.tcl $folder]
+    return [run_in_root tclsh cells/bitcell_dvt/drv.tcl $folder]
 }
 
 proc post_fails {folder pattern} {

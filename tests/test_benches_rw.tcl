@@ -1,7 +1,7 @@
-# Write trip, N-curve and read current benches and their measure (tools/cell_figures.tcl)
+# Write trip, N-curve and read current benches and their measure (cells/bitcell_dvt/cell_figures.tcl)
 
 source [file join [file dirname [info script]] harness.tcl]
-source [file join $harness::root tools cell_figures.tcl]
+source [file join $harness::root cells bitcell_dvt cell_figures.tcl]
 
 set cases [file join $harness::root tests cases cell_figures]
 set scratch [file join /tmp test_benches_rw_[pid]]
@@ -93,7 +93,7 @@ proc read_table {path vdd q qb current q_twin qb_twin current_twin} {
 
 # Runs the command line on a folder and returns {exit output}
 proc figures_command {command folder} {
-    run_in_root tclsh tools/cell_figures.tcl $command $folder
+    run_in_root tclsh cells/bitcell_dvt/cell_figures.tcl $command $folder
 }
 
 # Write trip measure

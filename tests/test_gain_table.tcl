@@ -1,6 +1,6 @@
 # Read-current gain table from a run's values.csv
 source [file join [file dirname [info script]] harness.tcl]
-source [file join $harness::root tools gain_table.tcl]
+source [file join $harness::root cells bitcell_dvt gain_table.tcl]
 
 set fixture [file join $harness::root tests fixtures gain values.csv]
 set scratch [file join $harness::root build tests gain]

@@ -1,4 +1,4 @@
-# Mismatch summary (tools/mismatch.tcl) on values.csv files of signoff sim runs
+# Mismatch summary (cells/bitcell_dvt/mismatch.tcl) on values.csv files of signoff sim runs
 
 source [file join [file dirname [info script]] harness.tcl]
 
@@ -18,7 +18,7 @@ proc run_folder {path} {
 }
 
 proc summary {path args} {
-    return [run_in_root tclsh tools/mismatch.tcl {*}$args [run_folder $path]]
+    return [run_in_root tclsh cells/bitcell_dvt/mismatch.tcl {*}$args [run_folder $path]]
 }
 
 proc figure {output name} {
@@ -64,7 +64,7 @@ case_error "a sample count of one fails" {2 or more} {
 }
 
 case "a run folder without values.csv fails" {
-    lassign [run_in_root tclsh tools/mismatch.tcl [file join $scratch absent]] code output
+    lassign [run_in_root tclsh cells/bitcell_dvt/mismatch.tcl [file join $scratch absent]] code output
     expect {$code != 0} "a non-zero exit, got $code: $output"
     expect {[regexp {cannot be read} $output]} "the reason, got '$output'"
 }

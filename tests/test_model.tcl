@@ -1,4 +1,4 @@
-# Behavioural array model (models/sram_array.v), its testbench and tools/model_bits.tcl
+# Behavioural array model (models/sram_array.v), its testbench and arrays/model_bits.tcl
 
 source [file join [file dirname [info script]] harness.tcl]
 
@@ -201,7 +201,7 @@ proc run_folder {name changes {drop {}}} {
 }
 
 proc model_bits {args} {
-    return [run_in_root tclsh tools/model_bits.tcl {*}$args]
+    return [run_in_root tclsh arrays/model_bits.tcl {*}$args]
 }
 
 proc expect_agree {output count} {

@@ -1,7 +1,7 @@
 # Tests of cells/bitcell_dvt/sizing.tcl and its device constants
 source [file join [file dirname [info script]] harness.tcl]
 source [file join $harness::root cells bitcell_dvt sizing.tcl]
-source [file join $harness::root tools device_constants.tcl]
+source [file join $harness::root cells bitcell_dvt device_constants.tcl]
 
 set cases [file join $harness::root tests cases sizing]
 set constants_file [file join $harness::root tests cases device_constants.tcl]
@@ -333,7 +333,7 @@ case_error "a missing ngspice table fails" {ngspice wrote no} {
 
 case "a fresh tt measurement repeats the committed constants" {
     set fresh [file join $scratch fresh.tcl]
-    lassign [run_in_root tclsh tools/device_constants.tcl -o $fresh -corners tt] code output
+    lassign [run_in_root tclsh cells/bitcell_dvt/device_constants.tcl -o $fresh -corners tt] code output
     expect {$code == 0} "exit 0, got $code: $output"
     set committed [read_text $constants_file]
     set rows 0
@@ -347,18 +347,18 @@ case "a fresh tt measurement repeats the committed constants" {
 }
 
 case "the measurement stops on an unknown option" {
-    lassign [run_in_root tclsh tools/device_constants.tcl -x 1] code output
+    lassign [run_in_root tclsh cells/bitcell_dvt/device_constants.tcl -x 1] code output
     expect {$code == 1 && [regexp {unknown option -x} $output]} "exit 1 naming -x, got $code: $output"
 }
 
 case "the measurement stops without PDK_ROOT" {
-    lassign [run_in_root env -u PDK_ROOT tclsh tools/device_constants.tcl -o [file join $scratch none.tcl]] code output
+    lassign [run_in_root env -u PDK_ROOT tclsh cells/bitcell_dvt/device_constants.tcl -o [file join $scratch none.tcl]] code output
     expect {$code == 1 && [regexp {PDK_ROOT is not set} $output]} "exit 1 naming PDK_ROOT, got $code: $output"
     expect {![file exists [file join $scratch none.tcl]]} "no file written"
 }
 
 case "the measurement stops on a kit without models" {
-    lassign [run_in_root env PDK_ROOT=$scratch tclsh tools/device_constants.tcl -o [file join $scratch none.tcl]] code output
+    lassign [run_in_root env PDK_ROOT=$scratch tclsh cells/bitcell_dvt/device_constants.tcl -o [file join $scratch none.tcl]] code output
     expect {$code == 1 && [regexp {cannot read} $output]} "exit 1 naming the models, got $code: $output"
 }
 

@@ -27,8 +27,11 @@ namespace eval datasheet {
     variable histogram_bin 5.0
 }
 
-foreach tool {snm cell_figures gain_table mismatch plots} {
+foreach tool {snm plots} {
     source [file join $datasheet::tools $tool.tcl]
+}
+foreach tool {cell_figures gain_table mismatch} {
+    source [file join $datasheet::tools .. cells bitcell_dvt $tool.tcl]
 }
 foreach tool {pattern_check wl_delay_check} {
     source [file join $datasheet::tools .. arrays $tool.tcl]

@@ -81,7 +81,7 @@ proc plots::butterfly {output title vdd forward backward squares} {
 
 # N-curve
 
-# points holds the N-curve figures of tools/cell_figures.tcl (a, b_low, b_high, c, sinm, wtc, wtc_at)
+# points holds the N-curve figures of cells/bitcell_dvt/cell_figures.tcl (a, b_low, b_high, c, sinm, wtc, wtc_at)
 proc plots::ncurve {output title vdd voltages currents points} {
     set rows {}
     foreach v $voltages i $currents {

@@ -4,7 +4,7 @@
 package require csv
 
 namespace eval mismatch {
-    variable usage "usage: tclsh tools/mismatch.tcl ?--samples N? RUN_FOLDER"
+    variable usage "usage: tclsh cells/bitcell_dvt/mismatch.tcl ?--samples N? RUN_FOLDER"
     variable header {row where value unit netlist}
     variable rows {read_snm_mc_mean mean read_snm_mc_sigma sigma}
 }

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Data retention voltage from the hold butterflies that the drv bench writes at each supply
 
-source [file join [file dirname [file normalize [info script]]] snm.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. tools snm.tcl]
 
 namespace eval drv {
     # Supply step of the bench, in mV

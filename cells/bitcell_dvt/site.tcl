@@ -1,7 +1,7 @@
 # Writes the row site of the bitcell library from the bitcell's row frame: half the bitcell wide
 lassign $argv frame_file output
 if {$frame_file eq "" || $output eq ""} {
-    puts stderr "usage: tclsh tools/site.tcl FRAME OUTPUT"
+    puts stderr "usage: tclsh cells/bitcell_dvt/site.tcl FRAME OUTPUT"
     exit 2
 }
 source $frame_file

@@ -1,5 +1,5 @@
 * Device constants of the bitcell transistors
-* tools/device_constants.tcl fills in the model library and the corner, runs this deck once per corner and fits the curves
+* cells/bitcell_dvt/device_constants.tcl fills in the model library and the corner, runs this deck once per corner and fits the curves
 .lib @MODELS@ @CORNER@
 
 * bias: drain follows the gate times the gain of edrain, plus vdoff

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Read-current gain of the dual-threshold cell over its standard-Vt twin, from a run's spec/values.csv
 #
-#   tclsh tools/gain_table.tcl VALUES_CSV
+#   tclsh cells/bitcell_dvt/gain_table.tcl VALUES_CSV
 
 package require csv
 
@@ -96,7 +96,7 @@ proc gain::format_table {table} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh tools/gain_table.tcl VALUES_CSV"
+        puts stderr "usage: tclsh cells/bitcell_dvt/gain_table.tcl VALUES_CSV"
         exit 2
     }
     if {[catch {puts [join [gain::format_table [gain::read_values [lindex $argv 0]]] \n]} message]} {

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # Holds the words read by the model's testbench against the bits of transistor-level pattern runs
-#   tclsh tools/model_bits.tcl VECTORS_FILE READS_FILE RUN_FOLDER ...
+#   tclsh arrays/model_bits.tcl VECTORS_FILE READS_FILE RUN_FOLDER ...
 
-source [file join [file dirname [file normalize [info script]]] .. arrays pattern_check.tcl]
+source [file join [file dirname [file normalize [info script]]] pattern_check.tcl]
 
 namespace eval model_bits {}
 

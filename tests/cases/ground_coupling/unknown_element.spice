@@ -1,0 +1,5 @@
+* unknown element
+.subckt tiny A B VSS
+X0 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+L0 A B 1n
+.ends
