@@ -223,23 +223,47 @@ $(BUILD)/reduced/array_%.spice: $(BUILD)/extracted/array_%.spice arrays/ground_c
 
 # ---- the 16x16's own netlist against Magic's: every sampled bitline at two points, within 2 mV
 
-.PHONY: netlist-check
+.PHONY: netlist-check netlist-magic netlist-compare
 
 NETLIST_CHECK := $(BUILD)/netlist_check
 # Pattern runs on our netlist: those of the last sign-off run, like the model's
 NETLIST_OURS ?= $(BUILD)/signoff/array/spec/pattern_16x16
 NETLIST_POINTS := ss:1.4:125 ff:1.95:-40
 
+netlist-check: netlist-magic
+	@$(MAKE) --no-print-directory netlist-compare
+
 # The same bench on Magic's netlist (netlist_16x16 set to ""), both points at once
-netlist-check: views
+netlist-magic: views
 	@mkdir -p $(NETLIST_CHECK) $(BUILD)/tests; \
 	magic_run() { signoff sim signoff/array.toml pattern_16x16 -D netlist_16x16= --corner $$1 --at vdd=$$2 --at temp=$$3 -j 1 \
 	        --out $(NETLIST_CHECK)/$$1 >$(NETLIST_CHECK)/$$1.log 2>&1; echo "Magic's netlist at $$1, $$2 V, $$3 C: signoff sim exited $$?"; }; \
-	folders=""; for point in $(NETLIST_POINTS); do \
+	for point in $(NETLIST_POINTS); do \
 	    IFS=: read corner vdd temp <<<"$$point"; magic_run $$corner $$vdd $$temp & \
+	done; wait
+
+netlist-compare:
+	@mkdir -p $(BUILD)/tests; folders=""; \
+	for point in $(NETLIST_POINTS); do \
+	    IFS=: read corner vdd temp <<<"$$point"; \
 	    folders="$$folders $$(echo $(NETLIST_OURS)/$${corner}_temp_$${temp}*_vdd_$$vdd) $(NETLIST_CHECK)/$$corner/spec/pattern_16x16/$${corner}_temp_$${temp}.0_vdd_$$vdd"; \
-	done; wait; \
+	done; \
 	$(call TIMED,tclsh arrays/netlist_check.tcl benches/pattern_16x16.vec $$folders,netlist check)
+
+# ---- bank budget: one bank-sized run (12 cycles of 5 ns) of the 16x16 behind ideal stand-ins, timed
+# on one core before the periphery is drawn (outside CI)
+
+.PHONY: bank-budget
+
+$(BUILD)/benches/bank_standin_16x16.spice: bank/standin_bench.tcl
+	@mkdir -p $(@D)
+	tclsh bank/standin_bench.tcl $@
+
+bank-budget: views $(BUILD)/benches/bank_standin_16x16.spice
+	@mkdir -p $(BUILD)/tests; rm -rf $(BUILD)/signoff/bank_budget; \
+	$(call TIMED,signoff sim signoff/bank_budget.toml bank_standin --corner ss --at vdd=1.4 --at temp=125 -j 1 --out $(BUILD)/signoff/bank_budget >$(BUILD)/logs/bank_budget.log 2>&1,bank budget run); \
+	code=$$?; grep -E 'bank_standin ss|Total elapsed|Netlist loading|Subckt and Param|Netlist parsing|Total iterations|Transient timepoints|fill-in|Matrix factor time' \
+	    $(BUILD)/logs/bank_budget.log $(BUILD)/signoff/bank_budget/spec/bank_standin/*/run.log; exit $$code
 
 # ---- second figures of the arrays: word-line R and C, gate C and bitline C against hand figures
 
@@ -394,6 +418,7 @@ tests: views
 # it starts first, in the background with its output in a log, and the own tests run beside it at the
 # lowest priority (nice 19), which takes those idle cores and hardly slows the pattern runs. The tests
 # count no seconds. The other sign-off runs, which have signoff's time-outs, run at normal priority.
+# The 16x16's two runs on Magic's netlist start after them, beside the array's faults.
 ARRAY_SIGNOFF_LOG := $(BUILD)/logs/signoff_array.log
 
 test:
@@ -407,8 +432,12 @@ test:
 	$(MAKE) --no-print-directory schematic-gate || status=1; \
 	echo "== the kit's SRAM cell beside ours (printed only)"; \
 	$(MAKE) --no-print-directory kit-peer || status=1; \
+	$(MAKE) --no-print-directory netlist-magic >$(BUILD)/logs/netlist_magic.log 2>&1 & magic=$$!; \
 	wait $$array || status=1; \
 	echo "== signoff run array"; cat $(ARRAY_SIGNOFF_LOG); \
+	wait $$magic || status=1; \
+	echo "== the 16x16's netlist against Magic's (sampled bitlines)"; cat $(BUILD)/logs/netlist_magic.log; \
+	$(MAKE) --no-print-directory netlist-compare || status=1; \
 	echo "== behavioural model against the pattern runs"; \
 	$(MAKE) --no-print-directory model || status=1; \
 	echo "== second figures of the arrays (extracted netlists against hand figures)"; \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The bitcell is a 6T SRAM cell on SKY130 with low-Vt access transistors (``nfet_01v8_lvt``) and a standard-Vt latch (``nfet_01v8``, ``pfet_01v8``). It is drawn from our own Magic primitives and signed off by ``signoff`` over the corners of the specification. The 8x8 and 16x16 arrays are tiled from it with dummy edges, strap columns and a p-tap guard ring, and pass DRC, LVS, RC extraction and LEF. *Design review of the plan* lists the findings made on the plan before any design work (R1 to R11) and on the array plan once the cell was drawn (R12 to R15), each with the change it made to the plan, and no limit was eased for any of them. This page tracks each finding to the test or run that covers it.
+The bitcell is a 6T SRAM cell on SKY130 with low-Vt access transistors (``nfet_01v8_lvt``) and a standard-Vt latch (``nfet_01v8``, ``pfet_01v8``). It is drawn from our own Magic primitives and signed off by ``signoff`` over the corners of the specification. The 8x8 and 16x16 arrays are tiled from it with dummy edges, strap columns and a p-tap guard ring, and pass DRC, LVS, RC extraction and LEF. *Design review of the plan* lists the findings made on the plan before any design work (R1 to R11), on the array plan once the cell was drawn (R12 to R15) and on the bank plan before any periphery was drawn (R16 to R20), each with the change it made to the plan, and no limit was eased for any of them. This page tracks each finding to the test or run that covers it.
 
 Where a part is not built yet, the cover column gives the row of ``signoff/pending`` that keeps it open.
 
@@ -92,6 +92,31 @@ Findings
      - medium
      - The dummy rows, corners and strap slots are placed in the same ``tile`` call as the live rows, with a pitch for each column.
      - ``arrays/build.tcl`` tiles each array in one call. The tiler reads every placed cell back from Magic and requires each seam to be an exact abutment. ``tests/test_tile.tcl`` fails a dummy row one cell short (at the bottom and at the top), a dummy cell in a strap slot, a bitline 5 nm off across a seam, and a cell moved one grid step after placement. Both arrays pass DRC and LVS.
+   * - R16
+     - With SAE at a fixed delay after the word line, nothing holds the selected bitline, which falls 300 mV 81 ps after the word line at ff, 1.95 V, -40 C. A data line left at 0 V by a write takes 104 to 190 mV off the bitline when the select opens.
+     - high
+     - The select and SAE rise together when PREB ends, before the word line, and the data lines are precharged and equalized during PREB. Only the DOUT sample (and a latch) is timed from the far column, and the droop is measured over the whole time the word line is high.
+     - Not built yet. The bank pattern's droop rows and the sense bench's case with a data line left low come with the sense amplifier and the bank (``periphery:*``, ``bank:*`` and ``part:bench/sense`` in ``signoff/pending``). The bank budget deck (``bank/standin_bench.tcl``, R20) already runs this order of events with ideal stand-ins.
+   * - R17
+     - A mux sized by ``mux_ron`` alone (2.6/0.2 um ``pfet_01v8``) drops 315 to 460 mV at the cell's read current with an ideal amplifier behind it, against 300 mV of droop.
+     - high
+     - The mux pfet and the amplifier's load are sized together from the droop at the cell's largest read current, L stays at 0.2 um or more, and ``sense_droop`` is measured with the bitcell's read stack pulling 25 fF through one extracted mux gate.
+     - Not built yet: the mux sizing script and the droop rows come with the column mux and the sense amplifier (``part:cell/column_mux``, ``part:sizing/sense_amp`` and ``periphery:*`` in ``signoff/pending``).
+   * - R18
+     - Cutting the equalizer's gate from PREB leaves it floating, and with the pattern bench's 1e12 ohm shunt the faulted precharge is faster than the clean one (0.74 against 0.83 ns).
+     - medium
+     - The fault removes the equalizer. It is caught only at -40 C (1.28 ns at ss and 1.38 ns at sf, 1.4 V, against 0.81 and 0.90 ns clean), and a wider pair that hides it gets the entry listed as a miss.
+     - Not built yet (``part:fault/equalizer_removed`` and ``part:cell/precharge`` in ``signoff/pending``).
+   * - R19
+     - Under the select-NMOS fault, a layout fault, signoff lets a deck probe only nets labelled in the top cell, so the droop probes on the inner bitlines void the bank run, and ``access_ns`` never crosses.
+     - high
+     - Every BL and BLB is labelled on metal in the bank's top cell, ``errors`` comes from DOUT with ``find ... at=``, and the access time and droop are computed by the post script from saved waveforms over the reads found correct.
+     - Not built yet (``part:bank/16x16``, ``part:bench/bank_pattern`` and ``part:fault/select_nmos_removed`` in ``signoff/pending``).
+   * - R20
+     - One 16x16 pattern run took 311 s on one core at fdd36ef, so four bank runs and two fault runs in series would take CI on 2 cores to about 95 minutes.
+     - high
+     - The 16x16 run comes down at least threefold before the bank is built, by a lever chosen by measurement and shown not to move the figures, and one bank-sized run is timed before the bank's timing is fixed.
+     - R20_COVER
 
 The review of the plan also noted two facts that are not faults of it. The read-current gain over the standard-Vt twin is about 25 % at 1.4 V but only 15 to 17 % at 1.8 V, so that stretch row is expected to miss at 1.8 V. The kit's sf model file shifts the nfet threshold further than ff does, so the worst read SNM lies at sf.
 

@@ -19,6 +19,8 @@ Other targets:
 |---|---|
 | `make characterise` | runs the full forms of the bitcell benches (finer steps than CI) on the extracted netlists and prints the read-current gain table |
 | `make mc SAMPLES=N` | read SNM over N fixed-seed mismatch samples at tt (default 200), with its mean, sigma and mean minus four sigma |
+| `make netlist-check` | runs the 16x16 pattern on Magic's full netlist at ss, 1.4 V, 125 °C and ff, 1.95 V, -40 °C and compares every sampled bitline with the last sign-off run, which simulates our own netlist (`arrays/ground_coupling.tcl`); they must agree within 2 mV. `make test` runs it |
+| `make bank-budget` | times one bank-sized run (12 cycles of 5 ns) of the 16x16 behind ideal periphery stand-ins on one core, outside CI |
 | `make crossings` | runs each block's shortest bench past the sign-off grid, outside CI, and writes the tables of `doc/corner_crossings.rst` |
 | `make sizing` | prints the hand-equation sizing of the bitcell; `make sizing WRITE=--write` writes the sizes into `cells/bitcell_dvt/params.tcl` |
 | `make constants` | measures the device constants that the sizing uses again from the kit's models |
@@ -59,7 +61,8 @@ project's configurations (`signoff/bitcell.toml` and the others) include them.
 | `lib/primitives/` | Magic Tcl layout primitives |
 | `cells/NAME/` | parameters, layout script, schematic and symbol of each cell |
 | `cells/bitcell_dvt/` | also the scripts that serve only the bitcell: hand-equation sizing and the device constants it reads, the post scripts of the write-trip, N-curve, read-current and DRV benches, the read-current gain table, the mismatch summary, the LEF site of the bitcell row, and the run of the kit's SRAM cell beside ours |
-| `arrays/` | array sizes, the tiling script, the schematic generator, the generated array schematics and symbols, and the scripts that serve only the arrays (pattern writer and checker, word-line delay bench and check, RC hand figures, wiring corners, the check of the behavioural model against the pattern runs) |
+| `arrays/` | array sizes, the tiling script, the schematic generator, the generated array schematics and symbols, and the scripts that serve only the arrays (pattern writer and checker, word-line delay bench and check, RC hand figures, wiring corners, the check of the behavioural model against the pattern runs, the 16x16's simulation netlist and its check against Magic's) |
+| `bank/` | the bank's budget deck with ideal periphery stand-ins (`make bank-budget`) |
 | `benches/` | xschem testbenches |
 | `lef/` | committed LEF views and the row site |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
