@@ -233,10 +233,11 @@ NETLIST_POINTS := ss:1.4:125 ff:1.95:-40
 netlist-check: netlist-magic
 	@$(MAKE) --no-print-directory netlist-compare
 
-# The same bench on Magic's netlist (netlist_16x16 set to ""), both points at once
+# The same bench on Magic's netlist of the same extraction, both points at once. A fresh extraction would
+# add its own spread of up to 0.5 mV, since signoff places the coupling capacitance afresh each time.
 netlist-magic: views
 	@mkdir -p $(NETLIST_CHECK) $(BUILD)/tests; \
-	magic_run() { signoff sim signoff/array.toml pattern_16x16 -D netlist_16x16= --corner $$1 --at vdd=$$2 --at temp=$$3 -j 1 \
+	magic_run() { signoff sim signoff/array.toml pattern_16x16 -D netlist_16x16=$(BUILD)/extracted/array_16x16.spice --corner $$1 --at vdd=$$2 --at temp=$$3 -j 1 \
 	        --out $(NETLIST_CHECK)/$$1 >$(NETLIST_CHECK)/$$1.log 2>&1; echo "Magic's netlist at $$1, $$2 V, $$3 C: signoff sim exited $$?"; }; \
 	for point in $(NETLIST_POINTS); do \
 	    IFS=: read corner vdd temp <<<"$$point"; magic_run $$corner $$vdd $$temp & \

@@ -81,7 +81,7 @@ Findings
      - A 16x16 pattern run at 24 cycles and 30 ps takes about 850 s, so CI on 2 cores needs about 140 minutes.
      - high
      - The step, cycle count and solver are fixed from one measured 16x16 run on the extracted netlist, with the faults on the 8x8.
-     - One 16x16 pattern run of 12 cycles at ss, 1.4 V, 125 C took 9.1 minutes on one core with KLU (``signoff sim``), so the pattern was cut to the 8 cycles of a march on a checkerboard background with a 0.2 ns step. ngspice's statistics (``rusage all``) on the extracted 16x16 show where the time goes: 19421 equations whose LU factors hold 1.64 million entries (156 thousand before fill), so each Newton iteration costs about 0.18 s, of which the factorisation is nine tenths. About half of that fill comes from the RC meshes of VDD and VSS. Loosening reltol to 5e-3, trtol to 14, a larger maximum step or the gear method each left the iteration count within 5 %. The time points crowd around the corners of the stimulus, where ngspice steps short after each breakpoint, so the edges now share their corners (the release falls with the word line's rise, the restore and the next write's data start as the word line ends falling) and the run stops one step after its last sample. On the 8x8 at ss, 1.4 V, 125 C this took a run from 429 time points and 1383 iterations to 291 and 1005. A 16x16 run there took 1034 iterations in 293 time points and 239 s of analysis on one core with other jobs on the machine, and with the release and restore alone the least split moved by 7 mV. The array configuration then runs 24 pattern runs (12 of the 16x16 at about 250 s each with ``signoff``'s set-up, 12 of the 8x8 at about 35 s), one word-line delay run of about 200 s, and the 12 runs of ``wl_poly_open`` one after another, since signoff gives each fault one core. That is about 64 CPU-minutes. In the run below two 16x16 runs side by side each took 290 to 430 s. ``.ci/run`` on a clean clone of commit 9c8c311, held to two cores (``taskset -c 0,1``), took 75 minutes with three other jobs running ngspice on the other six cores of this machine: the array configuration 3508 s, its spec 2791 s (two word-line delay runs then) and its faults 716 s. That run is over the 60 minutes, and it is not a clean measure of a two-core machine. ``.ci/run`` on a clean clone of commit c178333, held to two cores with nothing else running, ended green in 3737 s (62.3 minutes): the array configuration 3113 s, of which the spec check 2442 s (the 16x16 pattern runs in pairs at 309 to 318 s each) and the faults 670 s (``wl_poly_open``'s 12 runs one after another), the bitcell configuration 149 s, the tests about 3 minutes, the kit peer 34 s and the datasheet 3 s. That run was 2.3 minutes over the limit, and it showed where the two cores sat idle: one core during the tail of the word-line delay run (the array spec ran 2032 s of 16x16 pattern runs in pairs, then 163 s of the delay run alone) and one core through the whole fault check (657 s, ``wl_poly_open``'s 12 runs at 54 s each, one after another). Two changes followed, in commit bade57f. First, a layout fault can leave a net with no DC path (the far piece of the cut word line touches only gates), and ngspice's operating point then failed every method: each run of ``wl_poly_open`` spent about 670 Newton iterations before its transient started, 46 s against 35 s for a clean 8x8 run on one core. The pattern bench now sets ``.option rshunt=1e12``, a 1e12 ohm shunt from each node to ground, which gives such a net a DC level; the faulted operating point then took 35 iterations and the run 33 s. On the clean 8x8 at tt, 1.4 V, -40 C the shunt moved no sampled bitline by more than 10 uV, and in the run below the least split of the 16x16 at ss, 1.4 V, 125 C read 653.9 mV against 653.3 mV before. The fault is still caught: 9 bits read wrong at every one of its 12 points (6 to 9 before, when the floating piece started wherever the failed operating point left it). Second, ``make test`` starts the array's sign-off first, in the background with its output in a log that is printed after the other steps, and runs the own tests beside it under ``nice -n 19``, so that they take the cores that the array run leaves idle and hardly slow its pattern runs. The other sign-off runs, which carry signoff's time-outs, run at normal priority after the tests. ``.ci/run`` on a clean clone of commit bade57f, held to two cores (``taskset -c 0,1``) with only light single-core jobs on the other cores, ended green in 2703 s (45.1 minutes), 795 passed and 0 failed: the array configuration 2611 s, of which the spec check 2084 s and the faults 526 s (``wl_poly_open`` 509 s), the bitcell configuration 271 s and the schematic run 77 s, both now sharing the cores with the array's faults, and the kit peer 41 s. The own tests finished while the array's faults ran. ``.ci/run`` on a clean clone of commit 2d86c21 (with the corner-crossing tools, 31 more own cases and the own row ``leakage_all_corners``), held to two cores in the same way, ended green in 2840 s (47.3 minutes), 826 passed and 0 failed: the array configuration 2780 s, its spec check 2242 s and its faults 538 s, the bitcell configuration 252 s and the schematic run 68 s. Between these clean clones the least split of the 16x16 at ss, 1.4 V, 125 C read 653.3, 653.9 and 652.4 mV, and the far column's sense margin 306.2, 306.4 and 306.0 ps; the cause of that spread of about 1.5 mV was not traced. The finding is closed. The layout part of the 16x16 is cheap: one DRC of the 16x16 (Magic's full style and the kit's KLayout deck, ``signoff run --only drc`` on a configuration holding the 16x16 alone) took 6.0 s held to one core (``taskset -c 0``, ``-j 1``) and 4.9 s on all 8 cores, and its RC extraction (``--only pex``) 8.0 s and 8.5 s.
+     - One 16x16 pattern run of 12 cycles at ss, 1.4 V, 125 C took 9.1 minutes on one core with KLU (``signoff sim``), so the pattern was cut to the 8 cycles of a march on a checkerboard background with a 0.2 ns step. ngspice's statistics (``rusage all``) on the extracted 16x16 show where the time goes: 19421 equations whose LU factors hold 1.64 million entries (156 thousand before fill), so each Newton iteration costs about 0.18 s, of which the factorisation is nine tenths. About half of that fill comes from the RC meshes of VDD and VSS. Loosening reltol to 5e-3, trtol to 14, a larger maximum step or the gear method each left the iteration count within 5 %. The time points crowd around the corners of the stimulus, where ngspice steps short after each breakpoint, so the edges now share their corners (the release falls with the word line's rise, the restore and the next write's data start as the word line ends falling) and the run stops one step after its last sample. On the 8x8 at ss, 1.4 V, 125 C this took a run from 429 time points and 1383 iterations to 291 and 1005. A 16x16 run there took 1034 iterations in 293 time points and 239 s of analysis on one core with other jobs on the machine, and with the release and restore alone the least split moved by 7 mV. The array configuration then runs 24 pattern runs (12 of the 16x16 at about 250 s each with ``signoff``'s set-up, 12 of the 8x8 at about 35 s), one word-line delay run of about 200 s, and the 12 runs of ``wl_poly_open`` one after another, since signoff gives each fault one core. That is about 64 CPU-minutes. In the run below two 16x16 runs side by side each took 290 to 430 s. ``.ci/run`` on a clean clone of commit 9c8c311, held to two cores (``taskset -c 0,1``), took 75 minutes with three other jobs running ngspice on the other six cores of this machine: the array configuration 3508 s, its spec 2791 s (two word-line delay runs then) and its faults 716 s. That run is over the 60 minutes, and it is not a clean measure of a two-core machine. ``.ci/run`` on a clean clone of commit c178333, held to two cores with nothing else running, ended green in 3737 s (62.3 minutes): the array configuration 3113 s, of which the spec check 2442 s (the 16x16 pattern runs in pairs at 309 to 318 s each) and the faults 670 s (``wl_poly_open``'s 12 runs one after another), the bitcell configuration 149 s, the tests about 3 minutes, the kit peer 34 s and the datasheet 3 s. That run was 2.3 minutes over the limit, and it showed where the two cores sat idle: one core during the tail of the word-line delay run (the array spec ran 2032 s of 16x16 pattern runs in pairs, then 163 s of the delay run alone) and one core through the whole fault check (657 s, ``wl_poly_open``'s 12 runs at 54 s each, one after another). Two changes followed, in commit bade57f. First, a layout fault can leave a net with no DC path (the far piece of the cut word line touches only gates), and ngspice's operating point then failed every method: each run of ``wl_poly_open`` spent about 670 Newton iterations before its transient started, 46 s against 35 s for a clean 8x8 run on one core. The pattern bench now sets ``.option rshunt=1e12``, a 1e12 ohm shunt from each node to ground, which gives such a net a DC level; the faulted operating point then took 35 iterations and the run 33 s. On the clean 8x8 at tt, 1.4 V, -40 C the shunt moved no sampled bitline by more than 10 uV, and in the run below the least split of the 16x16 at ss, 1.4 V, 125 C read 653.9 mV against 653.3 mV before. The fault is still caught: 9 bits read wrong at every one of its 12 points (6 to 9 before, when the floating piece started wherever the failed operating point left it). Second, ``make test`` starts the array's sign-off first, in the background with its output in a log that is printed after the other steps, and runs the own tests beside it under ``nice -n 19``, so that they take the cores that the array run leaves idle and hardly slow its pattern runs. The other sign-off runs, which carry signoff's time-outs, run at normal priority after the tests. ``.ci/run`` on a clean clone of commit bade57f, held to two cores (``taskset -c 0,1``) with only light single-core jobs on the other cores, ended green in 2703 s (45.1 minutes), 795 passed and 0 failed: the array configuration 2611 s, of which the spec check 2084 s and the faults 526 s (``wl_poly_open`` 509 s), the bitcell configuration 271 s and the schematic run 77 s, both now sharing the cores with the array's faults, and the kit peer 41 s. The own tests finished while the array's faults ran. ``.ci/run`` on a clean clone of commit 2d86c21 (with the corner-crossing tools, 31 more own cases and the own row ``leakage_all_corners``), held to two cores in the same way, ended green in 2840 s (47.3 minutes), 826 passed and 0 failed: the array configuration 2780 s, its spec check 2242 s and its faults 538 s, the bitcell configuration 252 s and the schematic run 68 s. Between these clean clones the least split of the 16x16 at ss, 1.4 V, 125 C read 653.3, 653.9 and 652.4 mV, and the far column's sense margin 306.2, 306.4 and 306.0 ps; the cause of that spread was traced later to signoff's placement of the coupling capacitance, which changes from one extraction to the next (*Simulation netlist of the 16x16*, section Repeatability). The finding is closed. The layout part of the 16x16 is cheap: one DRC of the 16x16 (Magic's full style and the kit's KLayout deck, ``signoff run --only drc`` on a configuration holding the 16x16 alone) took 6.0 s held to one core (``taskset -c 0``, ``-j 1``) and 4.9 s on all 8 cores, and its RC extraction (``--only pex``) 8.0 s and 8.5 s.
    * - R14
      - The extracted word line holds only wiring capacitance, so 0.38 R C from it is 3.8 times below the simulated far-end delay.
      - medium
@@ -116,7 +116,7 @@ Findings
      - One 16x16 pattern run took 311 s on one core at fdd36ef, so four bank runs and two fault runs in series would take CI on 2 cores to about 95 minutes.
      - high
      - The 16x16 run comes down at least threefold before the bank is built, by a lever chosen by measurement and shown not to move the figures, and one bank-sized run is timed before the bank's timing is fixed.
-     - R20_COVER
+     - ``doc/array_netlist.rst`` gives the measurements that chose the lever. Coupling capacitors fill the circuit matrix, not the supply meshes: on a copy of signoff's deck at ss, 1.4 V, 125 C, grounding every capacitor cut KLU's fill-in from 1,565,656 to 358,690 non-zeroes, while collapsing the meshes gave 577,582 and moved the bitlines by 15.9 mV. The 16x16 now runs on ``build/reduced/array_16x16.spice``, Magic's netlist with every coupling under 0.1 fF between nets other than the bitlines and supplies grounded at both ends (``arrays/ground_coupling.tcl``, ``tests/test_ground_coupling.tcl``), given to signoff through the ``extracted`` key. One ``pattern_16x16`` run at ss, 1.4 V, 125 C, on one core (``taskset -c 7``) with other jobs on the other cores, ran the deck of the sign-off run of commit e2ce93e in 73.2 s against 299.2 s on Magic's netlist: set-up 8.4 s against 8.8 s (loading 2.9 s, subcircuit and parameter expansion 4.0 s, parsing 1.6 s), factorisation 48.8 s against 268.5 s, device loading 12.9 s, with 646,280 non-zeroes after fill-in against 1,565,656 and 1039 iterations over 293 time points. The set-up of 58 s in the plan's figure was not seen here, where signoff's ``.spiceinit`` sets ``ngbehavior=hsa``. The goal of 60 s was missed: the factorisation of the couplings that touch the bitlines, which must stay (grounding them moves a sample by up to 6 mV), and the device model loads bound it. ``make netlist-check``, in ``make test``, compares all 128 sampled bitlines of each point with the same bench on Magic's netlist of the same extraction: in the sign-off run of commit e2ce93e the largest difference was 0.670 mV at ss, 1.4 V, 125 C and 1.260 mV at ff, 1.95 V, -40 C against a fresh extraction, whose own spread is up to 0.5 mV. Against the same extraction, as the target now runs, ``make netlist-check`` on that sign-off run read 0.909 mV at ss, 1.4 V, 125 C and 0.255 mV at ff, 1.95 V, -40 C. In that sign-off run (``signoff run signoff/array.toml -j 4``) every pattern row read 0 errors at all 12 points, the least split of the 16x16 was 652.6 mV (652.4 to 653.9 mV before), the far-end delay ratios 0.758 and 1.165 (0.756 and 1.162 before) and the sense margin 306.0 ps (306.0 to 306.4 ps before). No row, point, corner or cycle was dropped. The 8x8 stays on Magic's netlist, because its faults need the fault copy's fresh extraction. The bank's budget was measured with ``make bank-budget``: ``bank/standin_bench.tcl`` writes one bank-sized run of 12 cycles of 5 ns with the bank's order of events (PREB, then select and SAE, then the word line) and ideal precharge, mux, load and comparator, on the 16x16's own netlist. At ss, 1.4 V, 125 C it took 249.0 s of ngspice on one core with other jobs running (256 s with signoff's set-up): 1091 time points, 3199 iterations, 178.9 s of factorisation, and every DOUT sample read right. Four sign-off runs and two fault runs in series therefore cost about 26 CPU-minutes, which CI_BANK. CI_TIME
 
 The review of the plan also noted two facts that are not faults of it. The read-current gain over the standard-Vt twin is about 25 % at 1.4 V but only 15 to 17 % at 1.8 V, so that stretch row is expected to miss at 1.8 V. The kit's sf model file shifts the nfet threshold further than ff does, so the worst read SNM lies at sf.
 
