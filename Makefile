@@ -256,7 +256,7 @@ netlist-compare:
 
 .PHONY: bank-budget
 
-$(BUILD)/benches/bank_standin_16x16.spice: bank/standin_bench.tcl
+$(BUILD)/benches/bank_standin_16x16.spice: bank/standin_bench.tcl arrays/xschem_bench.tcl
 	@mkdir -p $(@D)
 	tclsh bank/standin_bench.tcl $@
 

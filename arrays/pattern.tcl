@@ -153,36 +153,12 @@ proc stimulus {name rows columns cycles} {
         }
     }
 
-    # Bitline switches: closed except from just before the word-line edge of a read until the restore
-    set changes [list {0 1}]
-    set k 0
+    # Bitline switches and data
+    set data {}
     foreach cycle $cycles {
-        set start [expr {$k * $period}]
-        if {[lindex $cycle 0] eq "read"} {
-            lappend changes [list [expr {$start + $timing::release}] 0] [list [expr {$start + $timing::restore}] 1]
-        }
-        incr k
+        lappend data [list [lindex $cycle 0] [lindex $cycle 2]]
     }
-    lappend lines "venable enable 0 [pwl $changes]"
-
-    # Bitline data: both high, except that a write pulls BL low for a 0 and BLB low for a 1. The data of
-    # a cycle stands from the restore of the cycle before (from the start for the first) to its own restore.
-    for {set c 0} {$c < $columns} {incr c} {
-        foreach side {bl blb} {
-            set changes {}
-            set k 0
-            foreach cycle $cycles {
-                lassign $cycle op row bits
-                set bit [string index $bits $c]
-                set level [expr {!($op eq "write" && (($side eq "bl") == ($bit == 0)))}]
-                lappend changes [list [expr {$k ? ($k - 1) * $period + $timing::restore : 0}] $level]
-                incr k
-            }
-            lappend changes [list [expr {($k - 1) * $period + $timing::restore}] 1]
-            lappend lines "v${side}$c ${side}${c}_drive 0 [pwl $changes \{vdd\}]"
-            lappend lines "s${side}$c ${side}${c}_drive $side$c enable 0 bitline_switch"
-        }
-    }
+    lappend lines {*}[xschem_bench::bitline_sources $data $columns $period $timing::release $timing::restore $timing::edge]
 
     # Control: sample the bitlines of every read at the sense time and write them for the checker
     lappend lines ".control" "set num_threads=1"

@@ -161,36 +161,8 @@ proc wl_delay::stimulus {rows columns probes} {
         lappend lines "vwl$r wl${r}_drive 0 0"
     }
 
-    # Bitline switches open from just before a read's word-line edge until the restore
-    set changes [list {0 1}]
-    set k 0
-    foreach cycle $cycles {
-        if {[lindex $cycle 0] eq "read"} {
-            set start [expr {$k * $period}]
-            lappend changes [list [expr {$start + $release}] 0] [list [expr {$start + $restore}] 1]
-        }
-        incr k
-    }
-    lappend lines "venable enable 0 [pwl $changes]"
-
-    # Bitline data: both high, except that a write pulls BL low for a 0 and BLB low for a 1, from the
-    # restore of the cycle before (the start, for the first) to its own restore, as in the pattern bench
-    for {set c 0} {$c < $columns} {incr c} {
-        foreach side {bl blb} {
-            set changes {}
-            set k 0
-            foreach cycle $cycles {
-                lassign $cycle op bits
-                set bit [string index $bits $c]
-                set level [expr {!($op eq "write" && (($side eq "bl") == ($bit == 0)))}]
-                lappend changes [list [expr {$k ? ($k - 1) * $period + $restore : 0}] $level]
-                incr k
-            }
-            lappend changes [list [expr {($k - 1) * $period + $restore}] 1]
-            lappend lines "v${side}$c ${side}${c}_drive 0 [pwl $changes \{vdd\}]"
-            lappend lines "s${side}$c ${side}${c}_drive $side$c enable 0 bitline_switch"
-        }
-    }
+    # Bitline switches and data, as in the pattern bench
+    lappend lines {*}[xschem_bench::bitline_sources $cycles $columns $period $release $restore $edge]
 
     # Times of the hold cycle (1) and the two reads (2 and 4)
     set hold_edge [expr {$period + $wl_rise}]

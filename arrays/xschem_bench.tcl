@@ -48,6 +48,42 @@ proc xschem_bench::pwl {changes edge {high 1}} {
     return "pwl([join $points])"
 }
 
+# Bitline switch control and data sources of the pattern's cycles, each {op bits}. The switches are
+# closed except from just before a read's word-line edge until the restore. Both bitlines sit high, but a
+# write pulls BL low for a 0 and BLB low for a 1, from the restore of the cycle before (the start, for
+# the first) to its own restore.
+proc xschem_bench::bitline_sources {cycles columns period release restore edge} {
+    set lines {}
+    set changes [list {0 1}]
+    set k 0
+    foreach cycle $cycles {
+        if {[lindex $cycle 0] eq "read"} {
+            set start [expr {$k * $period}]
+            lappend changes [list [expr {$start + $release}] 0] [list [expr {$start + $restore}] 1]
+        }
+        incr k
+    }
+    lappend lines "venable enable 0 [pwl $changes $edge]"
+
+    for {set c 0} {$c < $columns} {incr c} {
+        foreach side {bl blb} {
+            set changes {}
+            set k 0
+            foreach cycle $cycles {
+                lassign $cycle op bits
+                set bit [string index $bits $c]
+                set level [expr {!($op eq "write" && (($side eq "bl") == ($bit == 0)))}]
+                lappend changes [list [expr {$k ? ($k - 1) * $period + $restore : 0}] $level]
+                incr k
+            }
+            lappend changes [list [expr {($k - 1) * $period + $restore}] 1]
+            lappend lines "v${side}$c ${side}${c}_drive 0 [pwl $changes $edge \{vdd\}]"
+            lappend lines "s${side}$c ${side}${c}_drive $side$c enable 0 bitline_switch"
+        }
+    }
+    return $lines
+}
+
 # Bench schematic of one array: its symbol with a label on every pin, a driver resistor of
 # wl_ohms in front of every word line, the note as text and the stimulus as a code block
 proc xschem_bench::schematic {name rows header note wl_ohms stimulus} {

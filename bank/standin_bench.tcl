@@ -29,24 +29,15 @@ set cycles {
     {read 15 3} {write 15 3 0101} {read 15 3} {read 0 0} {read 0 0} {read 15 3}
 }
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] arrays xschem_bench.tcl]
+
 proc ns {value} {
-    return [format %.4gn $value]
+    return [xschem_bench::ns $value]
 }
 
-# Waveform from {time level} changes (level 0 or 1, high given as text)
 proc pwl {changes high} {
     global edge
-    set level [lindex $changes 0 1]
-    set points [list 0 [expr {$level ? $high : 0}]]
-    foreach change [lrange $changes 1 end] {
-        lassign $change time next
-        if {$next == $level} {
-            continue
-        }
-        lappend points [ns $time] [expr {$level ? $high : 0}] [ns [expr {$time + $edge}]] [expr {$next ? $high : 0}]
-        set level $next
-    }
-    return "pwl([join $points])"
+    return [xschem_bench::pwl $changes $edge $high]
 }
 
 set lines [list "* bank_16x16 budget run: extracted 16x16 behind ideal periphery stand-ins" ".option rshunt=1e12"]
