@@ -1173,8 +1173,10 @@ proc datasheet::write_all {build tree out peer plots scratch configs reports run
 latch is standard-Vt. Its twin ``bitcell_svt`` is built from the same layout with standard-Vt access, so that the gain of the\
 low-Vt access is measured. Both are tiled with strap cells into the arrays ``array_8x8`` and ``array_16x16``."
     lappend text "" "Every figure below comes from the runs in the next table. After extraction means ``signoff run`` on the\
-extracted netlists, before extraction means ``signoff sim --schematic`` on the schematic netlists. The worst of a row is the\
-value with the least margin to its limits over every corner and point of the row."
+extracted netlists, before extraction means ``signoff sim --schematic`` on the schematic netlists. The 16x16 is simulated on\
+Magic's netlist with its small couplings between nets other than the bitlines and supplies grounded at both ends (see\
+*Simulation netlist of the 16x16*). The worst of a row is the value with the least margin to its limits over every corner and\
+point of the row."
     lappend text "" [heading Runs -] ""
     lappend text [table {Run Command Commit "Report written" Verdict} $run_lines]
 
