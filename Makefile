@@ -234,7 +234,7 @@ netlist-check: netlist-magic
 	@$(MAKE) --no-print-directory netlist-compare
 
 # The same bench on Magic's netlist of the same extraction, both points at once. A fresh extraction would
-# add its own spread of up to 0.5 mV, since signoff places the coupling capacitance afresh each time.
+# add its own spread of up to 3 mV on a sample, since signoff places the coupling capacitance afresh.
 netlist-magic: views
 	@mkdir -p $(NETLIST_CHECK) $(BUILD)/tests; \
 	magic_run() { signoff sim signoff/array.toml pattern_16x16 -D netlist_16x16=$(BUILD)/extracted/array_16x16.spice --corner $$1 --at vdd=$$2 --at temp=$$3 -j 1 \

@@ -78,11 +78,11 @@ Check
 
 ``make netlist-check`` runs ``pattern_16x16`` on Magic's netlist at ss, 1.4 V, 125 °C and at ff, 1.95 V, -40 °C, and ``arrays/netlist_check.tcl`` compares all 128 sampled bitline voltages of each point with the last sign-off run, which simulates ours. Every sample must agree within 2 mV. ``make test`` runs it, so CI repeats it on every change of the layout.
 
-The Magic run of the check simulates ``build/extracted/array_16x16.spice``, the same extraction from which our netlist was written, so the difference measures the grounding alone. Two extractions of the same layout differ by more than rounding, as the next section shows.
+The Magic run of the check simulates ``build/extracted/array_16x16.spice``, the same extraction from which our netlist was written, so the difference measures the grounding alone. Two extractions of the same layout differ by more than rounding, as the next section shows. In ``.ci/run`` on a clean clone of commit 2c4de0d the check still ran against a fresh extraction and failed at 4.746 mV (ss, 1.4 V, 125 °C) and 2.820 mV (ff, 1.95 V, -40 °C), which is how that spread came to light.
 
 Repeatability
 -------------
 
-Two clean clones read the least split of the 16x16 at ss, 1.4 V, 125 °C up to about 1.5 mV apart in earlier CI runs (653.3, 653.9 and 652.4 mV). The layouts are the same. The GDS files of two clones and of this tree differ only in their date records, and ngspice gives bit-identical samples for the same circuit with its elements shuffled or its nodes renamed (8x8 and 16x16). The circuits differ, though. Magic writes the lines of an extraction in an order that follows memory addresses, so its resistance extraction numbers the pieces of a net differently on each run, and signoff's RC netlist spreads each net's coupling capacitance over four of its pieces taken in the order of those numbers. Between two clones, 5117 of the 16x16's 26,220 capacitors (214.5 of 838 fF, half of VDD's coupling and 12 to 17 % of the storage nodes', none of the word lines', bitlines' or VSS's) sit on other pieces, while devices, resistors and every word-line piece are the same. Five extractions of one GDS gave least splits from 653.156 to 653.396 mV, a spread of 0.24 mV, with single splits up to 0.49 mV apart, and the spread stays the same at a 0.01 ns step, so the time-step control is not its source. We could not reproduce a 1.5 mV spread.
+Two clean clones read the least split of the 16x16 at ss, 1.4 V, 125 °C up to about 1.5 mV apart in earlier CI runs (653.3, 653.9 and 652.4 mV). The layouts are the same. The GDS files of two clones and of this tree differ only in their date records, and ngspice gives bit-identical samples for the same circuit with its elements shuffled or its nodes renamed (8x8 and 16x16). The circuits differ, though. Magic writes the lines of an extraction in an order that follows memory addresses, so its resistance extraction numbers the pieces of a net differently on each run, and signoff's RC netlist spreads each net's coupling capacitance over four of its pieces taken in the order of those numbers. Between two clones, 5117 of the 16x16's 26,220 capacitors (214.5 of 838 fF, half of VDD's coupling and 12 to 17 % of the storage nodes', none of the word lines', bitlines' or VSS's) sit on other pieces, while devices, resistors and every word-line piece are the same. Five extractions of one GDS in this tree and two clones gave least splits from 653.156 to 653.396 mV, with single splits up to 0.49 mV apart, and that spread stays the same at a 0.01 ns step, so the time-step control is not its source. The fresh extraction in ``.ci/run`` on a clean clone of commit 2c4de0d read 654.549 mV, and single samples moved by up to 2.9 mV against this tree's extraction, so six extractions spread the least split over 1.39 mV.
 
 The cause lies in signoff's netlist writer, which the project does not edit, so it stands in ``signoff/pending`` as a ``tool:`` row. Our netlist inherits it, because it starts from signoff's extraction. A netlist written by the project from Magic's own files, naming each piece by its place and choosing the pieces that carry the coupling in a fixed physical order, gave byte-identical files from all five extractions and identical bitlines from two clones in a trial outside the project. It also showed how coarse the four-piece spread is: with the coupling on other pieces of the same nets the least split read 703.7 mV against 673.8 mV at a 0.01 ns step. The same trials showed that the pattern bench's 0.2 ns maximum step reads the least split about 20 mV low (653 mV against 674 mV at 0.02 ns and 0.01 ns), which is on the safe side of the 100 mV rule.
