@@ -276,10 +276,53 @@ array-rc: $(foreach cell,$(ARRAY_CELLS),$(BUILD)/extracted/$(cell).spice)
 	    $(call TIMED,tclsh arrays/array_rc.tcl -array $$cell -build $(BUILD),array_rc $$cell) || status=1; \
 	done; exit $$status
 
+# ---- precharge row: precharge and equalizer on the column pitch, and its strap
+
+PRECHARGE_CELLS := precharge precharge_strap
+PRECHARGE_PARAMS ?= cells/precharge/params.tcl
+
+layouts: $(foreach cell,$(PRECHARGE_CELLS),$(BUILD)/gds/$(cell).gds)
+schematics: $(foreach cell,$(PRECHARGE_CELLS),$(BUILD)/schematic/$(cell).spice)
+lefs: $(foreach cell,$(PRECHARGE_CELLS),$(BUILD)/lef/$(cell).lef) $(BUILD)/lef/precharge_site.lef
+
+$(BUILD)/gds/precharge.gds $(BUILD)/mag/precharge_frame.tcl &: cells/precharge/layout.tcl $(PRECHARGE_PARAMS) $(BUILD)/mag/bitcell_dvt_frame.tcl $(PRIMITIVES)
+	$(call RUN_MAGIC,cells/precharge/layout.tcl,layout_precharge,BUILD=$(BUILD) PARAMS=$(PRECHARGE_PARAMS))
+
+$(BUILD)/gds/precharge_strap.gds: cells/precharge_strap/layout.tcl $(BUILD)/mag/precharge_frame.tcl $(PRIMITIVES)
+	$(call RUN_MAGIC,cells/precharge_strap/layout.tcl,layout_precharge_strap,BUILD=$(BUILD))
+
+$(BUILD)/schematic/precharge.spice: cells/precharge/precharge.sch cells/precharge/precharge.sym $(PRECHARGE_PARAMS)
+	@$(call NETLIST,set top_is_subckt 1; source $(PRECHARGE_PARAMS),^\.subckt precharge BL BLB PREB VDD VSS VPB$$)
+
+$(BUILD)/schematic/precharge_strap.spice: cells/precharge_strap/precharge_strap.sch cells/precharge_strap/precharge_strap.sym
+	@$(call NETLIST,set top_is_subckt 1,^\.subckt precharge_strap PREB VDD VSS$$)
+
+$(BUILD)/lef/precharge.lef: $(BUILD)/gds/precharge.gds tools/lef.tcl
+	$(call RUN_MAGIC,tools/lef.tcl,lef_precharge,BUILD=$(BUILD) CELL=precharge CLASS=CORE SITE=precharge_site)
+
+$(BUILD)/lef/precharge_strap.lef: $(BUILD)/gds/precharge_strap.gds tools/lef.tcl
+	$(call RUN_MAGIC,tools/lef.tcl,lef_precharge_strap,BUILD=$(BUILD) CELL=precharge_strap CLASS="CORE WELLTAP" SITE=precharge_site)
+
+$(BUILD)/lef/precharge_site.lef: $(BUILD)/mag/precharge_frame.tcl cells/precharge/site.tcl
+	tclsh cells/precharge/site.tcl $< $@
+
+# ---- precharge bench: CI and full forms, bench_form picks the time step
+
+PRECHARGE_SUBCKT := ^\.subckt precharge BL BLB PREB VDD VSS VPB$$
+
+benches: $(BUILD)/benches/precharge.spice $(BUILD)/benches/precharge_full.spice
+
+$(BUILD)/benches/precharge_full.spice: benches/precharge.sch cells/precharge/precharge.sch cells/precharge/precharge.sym $(PRECHARGE_PARAMS)
+	@$(call NETLIST,source $(PRECHARGE_PARAMS); set bench_form full,$(PRECHARGE_SUBCKT))
+
+$(BUILD)/benches/precharge.spice: benches/precharge.sch cells/precharge/precharge.sch cells/precharge/precharge.sym $(PRECHARGE_PARAMS)
+	@$(call NETLIST,source $(PRECHARGE_PARAMS); set bench_form ci,$(PRECHARGE_SUBCKT))
+
 # ---- sign-off
 
-SIGNOFF_CONFIGS := bitcell primitives array
+SIGNOFF_CONFIGS := bitcell primitives array periphery
 SCHEMATIC_BENCHES := $(BENCHES) $(addprefix svt_,$(TWIN_BENCHES))
+PERIPHERY_BENCHES := precharge
 TIMED = start=$$(date +%s); $(1); code=$$?; echo "$(2): $$(( $$(date +%s) - start )) s, exit $$code" | tee -a $(BUILD)/tests/wall_times.log; [ $$code -eq 0 ]
 
 signoff:
@@ -297,7 +340,10 @@ $(addprefix signoff-,$(SIGNOFF_CONFIGS)): signoff-%: views $(WL_DELAY_BENCH)
 schematic-gate: views
 	@mkdir -p $(BUILD)/tests
 	@rm -rf $(BUILD)/signoff/bitcell_schematic; $(call TIMED,signoff sim signoff/bitcell.toml $(SCHEMATIC_BENCHES) --schematic --samples 0 -j $(JOBS) --out $(BUILD)/signoff/bitcell_schematic,signoff sim bitcell --schematic) ; \
-	tclsh tools/schematic_gate.tcl bitcell $(BUILD)/signoff/bitcell_schematic/spec/table.md signoff/pending
+	tclsh tools/schematic_gate.tcl bitcell $(BUILD)/signoff/bitcell_schematic/spec/table.md signoff/pending; status=$$?; \
+	rm -rf $(BUILD)/signoff/periphery_schematic; $(call TIMED,signoff sim signoff/periphery.toml $(PERIPHERY_BENCHES) --schematic --samples 0 -j $(JOBS) --out $(BUILD)/signoff/periphery_schematic,signoff sim periphery --schematic) ; \
+	tclsh tools/schematic_gate.tcl periphery $(BUILD)/signoff/periphery_schematic/spec/table.md signoff/pending || status=1; \
+	exit $$status
 
 # ---- behavioural model of the arrays: lint, testbench on the pattern vectors, reads against the pattern runs
 
@@ -430,6 +476,7 @@ test:
 	nice -n 19 $(MAKE) --no-print-directory tests || status=1; \
 	$(MAKE) --no-print-directory signoff-bitcell || status=1; \
 	$(MAKE) --no-print-directory signoff-primitives || status=1; \
+	$(MAKE) --no-print-directory signoff-periphery || status=1; \
 	$(MAKE) --no-print-directory schematic-gate || status=1; \
 	echo "== the kit's SRAM cell beside ours (printed only)"; \
 	$(MAKE) --no-print-directory kit-peer || status=1; \

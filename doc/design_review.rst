@@ -106,7 +106,7 @@ Findings
      - Cutting the equalizer's gate from PREB leaves it floating, and with the pattern bench's 1e12 ohm shunt the faulted precharge is faster than the clean one (0.74 against 0.83 ns).
      - medium
      - The fault removes the equalizer. It is caught only at -40 C (1.28 ns at ss and 1.38 ns at sf, 1.4 V, against 0.81 and 0.90 ns clean), and a wider pair that hides it gets the entry listed as a miss.
-     - Not built yet (``part:fault/equalizer_removed`` and ``part:cell/precharge`` in ``signoff/pending``).
+     - The ``equalizer_removed`` fault in ``signoff/periphery.toml`` plants ``tests/faults/equalizer_removed.patch``, which takes the equalizer and its contacts out of ``cells/precharge/layout.tcl``, and is held to ``spec:precharge_ns``. In ``signoff run signoff/periphery.toml`` in this tree at the pair of 1.2 um it read 1.220 ns at sf and 1.142 ns at ss, 1.4 V, -40 C (clean 0.882 and 0.805 ns after extraction) and only 0.841 ns at ss, 1.4 V, 125 C, so it is caught at -40 C only, as the review found. The 1 um start pair had read 1.008 ns clean at sf, 1.4 V, -40 C after RC extraction (0.924 ns on the schematic), because each pull-up has about 240 ohm of contact and wiring in series, so the pair was widened to 1.2 um; the fault still goes 0.22 ns past the limit. The hand-figure row ``precharge_hand_ratio`` reads 1.79 under the fault on the schematic.
    * - R19
      - Under the select-NMOS fault, a layout fault, signoff lets a deck probe only nets labelled in the top cell, so the droop probes on the inner bitlines void the bank run, and ``access_ns`` never crosses.
      - high
