@@ -6,6 +6,10 @@ transistors are low-Vt (`nfet_01v8_lvt`) for read current, and the latch is stan
 ordinary logic rules by our own Magic Tcl primitives in `lib/primitives/`, extracted, and signed off over
 the specification's corners.
 
+The bitline periphery of the 16x16 bank is being added cell by cell. The first is `precharge`, two
+`pfet_01v8` pull-ups and an equalizer on the array's column pitch with its strap cell, signed off in
+`signoff/periphery.toml`; the column mux and the current-mode sense amplifier stand in `signoff/pending`.
+
 ## Set-up
 
 | Command | What it does |
@@ -62,6 +66,7 @@ project's configurations (`signoff/bitcell.toml` and the others) include them.
 | `cells/NAME/` | parameters, layout script, schematic and symbol of each cell |
 | `cells/bitcell_dvt/` | also the scripts that serve only the bitcell: hand-equation sizing and the device constants it reads, the post scripts of the write-trip, N-curve, read-current and DRV benches, the read-current gain table, the mismatch summary, the LEF site of the bitcell row, and the run of the kit's SRAM cell beside ours |
 | `arrays/` | array sizes, the tiling script, the schematic generator, the generated array schematics and symbols, and the scripts that serve only the arrays (pattern writer and checker, word-line delay bench and check, RC hand figures, wiring corners, the check of the behavioural model against the pattern runs, the 16x16's simulation netlist and its check against Magic's) |
+| `cells/precharge/` | also the precharge bench's hand figure (`hand_figure.tcl`) and the writer of the precharge row's LEF site |
 | `bank/` | the bank's budget deck with ideal periphery stand-ins (`make bank-budget`) |
 | `benches/` | xschem testbenches |
 | `lef/` | committed LEF views and the row site |
