@@ -11,6 +11,16 @@ file mkdir $scratch
 
 set bitcell [datasheet::read_config $tree bitcell]
 set array [datasheet::read_config $tree array]
+set periphery [datasheet::read_config $tree periphery]
+
+proc config_of {name} {
+    foreach config [list $::bitcell $::array $::periphery] {
+        if {$name in [lmap row [dict get $config rows] {dict get $row name}]} {
+            return $config
+        }
+    }
+    error "no configuration holds $name"
+}
 
 proc row_named {config name} {
     foreach row [dict get $config rows] {
@@ -106,10 +116,12 @@ proc json_string {text} {
     return "\"[string map {\\ \\\\ \" \\\"} $text]\""
 }
 
-# report.json with the given figures, spec items and LEF sizes
-proc write_report {folder name figures items sizes} {
+# report.json with the given figures, spec items and LEF sizes; the items named in pending carry a reason
+proc write_report {folder name figures items sizes {pending {}}} {
     set figure_text [join [lmap {key value} $figures {string cat [json_string $key] ": " $value}] ", "]
-    set item_text [join [lmap {key status} $items {string cat "\{\"name\": [json_string $key], \"status\": \"$status\", \"text\": \"\"\}"}] ", "]
+    set item_text [join [lmap {key status} $items {
+        set reason [expr {$key in $pending ? ", \"pending\": \"a made-up reason for the test\"" : ""}]
+        string cat "\{\"name\": [json_string $key], \"status\": \"$status\", \"text\": \"\"$reason\}"}] ", "]
     set size_text [join [lmap {cell size} $sizes {string cat "\{\"name\": [json_string $cell/size], \"status\": \"pass\", \"text\": [json_string "$size um"]\}"}] ", "]
     file mkdir $folder
     write_text [file join $folder report.json] "\{\"version\": \"1.6c\", \"name\": \"$name\", \"top\": null, \"verdict\": \"PASS\",
@@ -204,6 +216,28 @@ proc make_build {build} {
         {pattern_4x4_errors pass pattern_4x4_cycles pass wl_sense_margin pass} {array_4x4 {8.0 by 12.0}}
     write_report [file join $build signoff primitives] primitives {} {} {}
 
+    # periphery runs: the precharge rows, and the rows of cells not drawn yet without values
+    set run [file join $build signoff periphery]
+    set precharge {{tt temp=-40 vdd=1.4} 0.72 {tt temp=-40 vdd=1.95} 0.42 {ss temp=-40 vdd=1.4} 0.91 {ss temp=-40 vdd=1.95} 0.47}
+    set lines {}
+    set schematic {}
+    foreach {where value} $precharge {
+        lappend lines "precharge_ns,$where,$value,ns,layout"
+        lappend schematic "precharge_ns,$where,[expr {$value - 0.06}],ns,schematic"
+    }
+    write_values [file join $run spec values.csv] [concat $lines {"precharge_hand_ratio,ss temp=-40 vdd=1.4,1.28,,layout"}]
+    dict set worst precharge_ns 0.91
+    dict set worst precharge_hand_ratio 1.28
+    write_report $run periphery {spec.precharge_ns 0.91 spec.precharge_hand_ratio 1.28} \
+        {precharge_ns pass mux_ron fail sense_mismatch fail precharge_hand_ratio pass} {} {mux_ron sense_mismatch}
+    set run [file join $build signoff periphery_schematic]
+    write_values [file join $run spec values.csv] [concat $schematic {"precharge_hand_ratio,ss temp=-40 vdd=1.4,1.17,,schematic"}]
+    write_text [file join $run spec table.md] "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| precharge time | at most 1 | 0.85 | ns | x | 0.36 | 0.85 | met on the schematic |
+| hand ratio | at least 0.65, at most 1.35 | 1.17 |  | x | 1.17 | 1.17 | met on the schematic |
+"
+
     # views
     file mkdir [file join $build lef] [file join $build gds]
     write_text [file join $build lef bitcell_dvt.lef] "MACRO bitcell_dvt\n  SIZE 1.890 BY 3.350 ;\nEND bitcell_dvt\n"
@@ -244,6 +278,31 @@ case "a row expects one value per corner and point, a drawn or sampled row one" 
     expect {[datasheet::expected_count $bitcell [row_named $bitcell area]] == 1}
     expect {[datasheet::expected_count $bitcell [row_named $bitcell read_snm_mc_mean]] == 1}
     expect {[datasheet::expected_count $array [row_named $array pattern_4x4_errors]] == 2}
+    expect {[datasheet::expected_count $periphery [row_named $periphery precharge_ns]] == 4}
+    expect {[datasheet::expected_count $periphery [row_named $periphery precharge_hand_ratio]] == 1}
+}
+
+case "a row whose figure names no bench or cell of its configuration is not built" {
+    foreach {config name built} [list $bitcell read_snm 1 $bitcell area 1 $periphery precharge_ns 1 $periphery precharge_hand_ratio 1 \
+            $periphery mux_ron 0 $periphery sense_mismatch 0 $periphery quench_saving 0] {
+        expect {[datasheet::built_row $config [row_named $config $name]] == $built} "$name built $built"
+    }
+}
+
+case "the periphery values need only the built rows" {
+    set path [write_values [file join $scratch values periphery.csv] {
+        "precharge_ns,tt temp=-40 vdd=1.4,0.72,ns,layout" "precharge_ns,tt temp=-40 vdd=1.95,0.42,ns,layout"
+        "precharge_ns,ss temp=-40 vdd=1.4,0.91,ns,layout" "precharge_ns,ss temp=-40 vdd=1.95,0.47,ns,layout"
+        "precharge_hand_ratio,ss temp=-40 vdd=1.4,1.28,,layout"}]
+    datasheet::require_rows $path $periphery [datasheet::read_values $path $periphery layout]
+}
+
+case_error "a value of a row that is not built fails" {holds values of mux_ron, whose figure column_mux.ron_kohm has no bench or cell} {
+    set path [write_values [file join $scratch values unbuilt.csv] {
+        "precharge_ns,tt temp=-40 vdd=1.4,0.72,ns,layout" "precharge_ns,tt temp=-40 vdd=1.95,0.42,ns,layout"
+        "precharge_ns,ss temp=-40 vdd=1.4,0.91,ns,layout" "precharge_ns,ss temp=-40 vdd=1.95,0.47,ns,layout"
+        "precharge_hand_ratio,ss temp=-40 vdd=1.4,1.28,,layout" "mux_ron,tt temp=-40 vdd=1.4,0.0,kohm,layout"}]
+    datasheet::require_rows $path $periphery [datasheet::read_values $path $periphery layout]
 }
 
 case_error "a configuration line that is not key = value fails" {line 3 is not a table header} {
@@ -326,9 +385,13 @@ foreach {name row points worst status} {
         {{tt vdd=1.4} 33.0 {tt vdd=1.95} 5.0} {tt vdd=1.4} missed
     "on a tie the first point in sorted order is the worst, in both orders" read_snm
         {{ss temp=-40 vdd=1.4} 210.0 {ss temp=125 vdd=1.4} 210.0} {ss temp=-40 vdd=1.4} met
+    "the longer of two precharge times is the worst, in both orders" precharge_ns
+        {{ss temp=-40 vdd=1.95} 0.47 {tt temp=-40 vdd=1.4} 0.72} {tt temp=-40 vdd=1.4} met
+    "a precharge time past its limit is the worst, in both orders" precharge_ns
+        {{ss temp=-40 vdd=1.4} 1.0085 {tt temp=-40 vdd=1.4} 0.72} {ss temp=-40 vdd=1.4} missed
 } {
     case $name [list apply {{row points worst status} {
-        set config [expr {[string match pattern* $row] ? $::array : $::bitcell}]
+        set config [config_of $row]
         set forward [datasheet::worst [row_named $config $row] [dict create {*}$points]]
         set reversed {}
         foreach {where value} $points {
@@ -350,7 +413,7 @@ foreach {name row value status margin} {
     "3 cycles against 4 to 32 is missed" pattern_4x4_cycles 3.0 missed -1.0
 } {
     case $name [list apply {{row value status margin} {
-        set config [expr {[string match pattern* $row] ? $::array : $::bitcell}]
+        set config [config_of $row]
         set found [datasheet::worst [row_named $config $row] [dict create x $value]]
         expect {[dict get $found status] eq $status} "$status, got [dict get $found status]"
         expect_near [dict get $found margin] $margin 1e-9 margin
@@ -409,6 +472,36 @@ case "a complete build gives the datasheet and its five pictures" {
     expect {[regexp -line {^``part:view/made_up_view`` +not written yet$} $text]} "the pending rows"
 }
 
+case "the periphery runs and rows appear with their figures" {
+    set text [read_text $out]
+    expect {[regexp -line {^periphery +signoff run signoff/periphery.toml +\S+.* +SIGNOFF PASS periphery: 2 passed$} $text]} \
+        "the periphery run, got '[regexp -all -inline -line {^periphery .*$} $text]'"
+    expect {[regexp -line {^periphery_schematic +signoff sim signoff/periphery.toml ... --schematic --samples 0 .* 2 rows met and 0 missed on the schematic$} $text]} \
+        "the periphery schematic run, got '[regexp -all -inline -line {^periphery_schematic .*$} $text]'"
+    set line [lindex [regexp -all -inline -line {^precharge_ns .*$} $text] 0]
+    expect {[regexp {^precharge_ns +at most 1 ns +0.85 ns +ss, -40 °C, 1.4 V +0.91 ns +ss, -40 °C, 1.4 V +\+0.09 ns +met +periphery$} $line]} \
+        "the precharge row, got '$line'"
+    set line [lindex [regexp -all -inline -line {^precharge_hand_ratio .*$} $text] 0]
+    expect {[regexp {^precharge_hand_ratio +0.65 to 1.35 +1.17 +ss, -40 °C, 1.4 V +1.28 +ss, -40 °C, 1.4 V +\+0.07 +met +periphery$} $line]} \
+        "the hand-ratio row, got '$line'"
+}
+
+case "a row that is not built is printed as not built" {
+    set text [read_text $out]
+    foreach {name limit status} {
+        mux_ron {at most 5 kohm} {not built, pending}
+        sense_mismatch {at most 0} {not built, pending}
+        quench_saving {at least 1.42 %} {not built}
+    } {
+        set found [regexp -all -inline -line "^$name .*\$" $text]
+        expect {[llength $found] == 1} "one line of $name, got '$found'"
+        expect {[regexp "^$name +$limit +not built +not built +$status +periphery\$" [lindex $found 0]]} \
+            "$name not built, got '[lindex $found 0]'"
+    }
+    set stretch [string range $text [string first "Stretch rows\n" $text] end]
+    expect {[regexp -line {^quench_saving } $stretch] && ![regexp -line {^mux_ron } $stretch]} "quench_saving among the stretch rows only"
+}
+
 case "the datasheet is valid reStructuredText" {
     set check {import sys, docutils.core
 docutils.core.publish_doctree(open(sys.argv[1], encoding="utf-8").read(),
@@ -451,6 +544,10 @@ foreach {name path pattern} {
     "a missing report.json of the bitcell run fails" {signoff bitcell report.json} {bitcell/report.json cannot be read}
     "a missing report.json of the primitives run fails" {signoff primitives report.json} {primitives/report.json cannot be read}
     "a missing schematic run fails" {signoff bitcell_schematic spec table.md} {table .*table.md cannot be read}
+    "a missing periphery run fails" {signoff periphery} {periphery/report.json cannot be read}
+    "a missing periphery values.csv fails" {signoff periphery spec values.csv} {values .*periphery/spec/values.csv cannot be read}
+    "a missing periphery schematic run fails" {signoff periphery_schematic} {table .*periphery_schematic/spec/table.md cannot be read}
+    "a missing periphery schematic values.csv fails" {signoff periphery_schematic spec values.csv} {values .*periphery_schematic/spec/values.csv cannot be read}
     "a missing run folder at the worst read SNM fails" {signoff bitcell spec butterfly ss_temp_125_vdd_1.4} {run folder .* of butterfly at ss temp=125 vdd=1.4 is missing}
     "a missing curve file fails" {signoff bitcell spec ncurve tt_temp_27_vdd_1.4 ncurve.txt} {ncurve.txt cannot be read}
     "a missing sample run fails" {signoff bitcell spec butterfly tt_vdd_1.4_sample_3} {post log of sample 3 .* cannot be read}
@@ -495,6 +592,67 @@ case "a schematic run without a bench row fails" {
     set lines [lsearch -all -inline -not [split [string trim [read_text $path]] \n] ncurve_svnm,*]
     with_changed $path "[join $lines \n]\n" {
         expect_refused $::build {bitcell_schematic/spec/values.csv holds no value of the row ncurve_svnm}
+    }
+}
+
+case "a periphery values.csv without the precharge row fails" {
+    set path [file join $build signoff periphery spec values.csv]
+    set lines [lsearch -all -inline -not [split [string trim [read_text $path]] \n] precharge_ns,*]
+    with_changed $path "[join $lines \n]\n" {
+        expect_refused $::build {periphery/spec/values.csv holds no value of the row precharge_ns}
+    }
+}
+
+case "a periphery values.csv short of a precharge point fails" {
+    set path [file join $build signoff periphery spec values.csv]
+    set lines [lsearch -all -inline -not [split [string trim [read_text $path]] \n] {precharge_ns,tt temp=-40 vdd=1.95,*}]
+    with_changed $path "[join $lines \n]\n" {
+        expect_refused $::build {periphery/spec/values.csv holds 3 values of precharge_ns where 4 are expected}
+    }
+}
+
+case "a periphery schematic run without the precharge row fails" {
+    set path [file join $build signoff periphery_schematic spec values.csv]
+    set lines [lsearch -all -inline -not [split [string trim [read_text $path]] \n] precharge_ns,*]
+    with_changed $path "[join $lines \n]\n" {
+        expect_refused $::build {periphery_schematic/spec/values.csv holds no value of the row precharge_ns}
+    }
+}
+
+case "a row that is not built but passes in report.json fails" {
+    set report [file join $build signoff periphery report.json]
+    with_changed $report [string map {"\"name\": \"mux_ron\", \"status\": \"fail\"" "\"name\": \"mux_ron\", \"status\": \"pass\""} [read_text $report]] {
+        expect_refused $::build {mux_ron has no bench or cell here but passes in report.json of periphery}
+    }
+}
+
+case "a binding row that is not built and has no item in report.json fails" {
+    set report [file join $build signoff periphery report.json]
+    with_changed $report [string map {"\"name\": \"mux_ron\"" "\"name\": \"mux_ron_other\""} [read_text $report]] {
+        expect_refused $::build {report.json of periphery has no item of the row mux_ron}
+    }
+}
+
+case "a row that is not built but has a figure in report.json fails" {
+    set report [file join $build signoff periphery report.json]
+    with_changed $report [string map {"\"spec.precharge_ns\": 0.91" "\"spec.precharge_ns\": 0.91, \"spec.quench_saving\": 0.0"} [read_text $report]] {
+        expect_refused $::build {report.json of periphery has a figure spec.quench_saving, but the row has no bench or cell}
+    }
+}
+
+case "a precharge row that misses is printed as missed" {
+    set path [file join $build signoff periphery spec values.csv]
+    set report [file join $build signoff periphery report.json]
+    set missed [file join $scratch missed_precharge datasheet.rst]
+    with_changed $path [string map {"ss temp=-40 vdd=1.4,0.91," "ss temp=-40 vdd=1.4,1.0085,"} [read_text $path]] {
+        with_changed $report [string map {"\"spec.precharge_ns\": 0.91" "\"spec.precharge_ns\": 1.0085"
+                "\"name\": \"precharge_ns\", \"status\": \"pass\"" "\"name\": \"precharge_ns\", \"status\": \"fail\""} [read_text $report]] {
+            lassign [generate $::build $missed] code output
+            expect {$code == 0} "exit 0, got $code: $output"
+            set line [lindex [regexp -all -inline -line {^precharge_ns .*$} [read_text $missed]] 0]
+            expect {[regexp {^precharge_ns +at most 1 ns +0.85 ns +ss, -40 °C, 1.4 V +1.0085 ns +ss, -40 °C, 1.4 V +-0.0085 ns +missed +periphery$} $line]} \
+                "the precharge row missed, got '$line'"
+        }
     }
 }
 

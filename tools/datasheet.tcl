@@ -23,6 +23,8 @@ namespace eval datasheet {
         array {config array report 1}
         primitives {config primitives report 1}
         bitcell_schematic {config bitcell report 0}
+        periphery {config periphery report 1}
+        periphery_schematic {config periphery report 0}
     }
     variable histogram_bin 5.0
 }
@@ -270,6 +272,13 @@ proc datasheet::expected_count {config row} {
     return $count
 }
 
+# A row is built when its figure comes from a bench or a library cell of the configuration. The
+# other rows belong to cells that are not drawn yet and have no value.
+proc datasheet::built_row {config row} {
+    set source [lindex [split [dict get $row figure] .] 0]
+    return [expr {$source in [dict get $config benches] || $source in [dict get $config cells]}]
+}
+
 # Rows that the schematic run holds: those of a bench, without mismatch samples
 proc datasheet::schematic_row {config row} {
     set bench [lindex [split [dict get $row figure] .] 0]
@@ -327,13 +336,20 @@ proc datasheet::read_values {path config netlist} {
     return $values
 }
 
-# Every row of the configuration with its full count of values; only rows that pass `wanted`
+# Every built row of the configuration with its full count of values, and no value of a row that is
+# not built; only rows that pass `wanted`
 proc datasheet::require_rows {path config values {wanted ""}} {
     foreach row [dict get $config rows] {
         if {$wanted ne "" && ![{*}$wanted $config $row]} {
             continue
         }
         set name [dict get $row name]
+        if {![built_row $config $row]} {
+            if {[dict exists $values $name]} {
+                error "$path holds values of $name, whose figure [dict get $row figure] has no bench or cell in signoff/[dict get $config name].toml"
+            }
+            continue
+        }
         if {![dict exists $values $name]} {
             error "$path holds no value of the row $name"
         }
@@ -615,7 +631,7 @@ proc datasheet::figure {path caption} {
 
 # Sections
 
-# Specification rows of both configurations, with the worst value of each run
+# Specification rows of the configurations, with the worst value of each run
 proc datasheet::spec_rows {configs values schematic reports} {
     set lines {}
     foreach config $configs {
@@ -633,6 +649,10 @@ proc datasheet::spec_rows {configs values schematic reports} {
         }
         foreach row [dict get $config rows] {
             set row_name [dict get $row name]
+            if {![built_row $config $row]} {
+                lappend lines [unbuilt_row $config $row $report $items $pending]
+                continue
+            }
             set after [worst $row [dict get $values $name $row_name]]
 
             # the worst must be the figure that signoff recorded, and a binding row must agree with its item
@@ -658,13 +678,36 @@ proc datasheet::spec_rows {configs values schematic reports} {
             }
 
             set before ""
-            if {$name eq "bitcell" && [schematic_row $config $row]} {
-                set before [worst $row [dict get $schematic $row_name]]
+            if {[dict exists $schematic $name] && [schematic_row $config $row]} {
+                set before [worst $row [dict get $schematic $name $row_name]]
             }
-            lappend lines [dict create row $row config $name before $before after $after]
+            lappend lines [dict create row $row config $name built 1 before $before after $after]
         }
     }
     return $lines
+}
+
+# A row that is not built must have no figure in report.json, and a binding one an item that does
+# not pass
+proc datasheet::unbuilt_row {config row report items pending} {
+    set name [dict get $config name]
+    set row_name [dict get $row name]
+    if {[dict exists $report figures spec.$row_name]} {
+        error "report.json of $name has a figure spec.$row_name, but the row has no bench or cell"
+    }
+    set status "not built"
+    if {![dict get $row stretch]} {
+        if {![dict exists $items $row_name]} {
+            error "report.json of $name has no item of the row $row_name"
+        }
+        if {[dict get $items $row_name] eq "pass"} {
+            error "$row_name has no bench or cell here but passes in report.json of $name"
+        }
+        if {$row_name in $pending} {
+            append status ", pending"
+        }
+    }
+    return [dict create row $row config $name built 0 status $status]
 }
 
 proc datasheet::spec_table {lines stretch} {
@@ -672,6 +715,10 @@ proc datasheet::spec_table {lines stretch} {
     foreach line $lines {
         dict with line {}
         if {[dict get $row stretch] ne $stretch} {
+            continue
+        }
+        if {!$built} {
+            lappend rows [list [dict get $row name] [limit_text $row] "not built" "" "not built" "" "" $status $config]
             continue
         }
         set unit [dict get $row unit]
@@ -1063,7 +1110,7 @@ proc datasheet::main {arguments} {
 
     # configurations and runs
     set configs {}
-    foreach name {bitcell array} {
+    foreach name {bitcell array periphery} {
         lappend configs [read_config $tree $name]
     }
     set reports [dict create]
@@ -1086,7 +1133,7 @@ proc datasheet::main {arguments} {
             if {$met + $missed != $rows || $rows < 1} {
                 error "$folder/spec/table.md holds $rows rows, of which $met met and $missed missed on the schematic"
             }
-            set command "signoff sim signoff/bitcell.toml ... --schematic --samples 0"
+            set command "signoff sim signoff/[dict get $settings config].toml ... --schematic --samples 0"
             set verdict "no report.json (signoff sim writes none); $met rows met and $missed missed on the schematic"
             set time [written [file join $folder spec table.md]]
         }
@@ -1100,10 +1147,16 @@ proc datasheet::main {arguments} {
         dict set values $name [read_values $path $config layout]
         require_rows $path $config [dict get $values $name]
     }
-    set bitcell [lindex $configs 0]
-    set schematic_path [file join $build signoff bitcell_schematic spec values.csv]
-    set schematic [read_values $schematic_path $bitcell schematic]
-    require_rows $schematic_path $bitcell $schematic datasheet::schematic_row
+    set schematic [dict create]
+    dict for {run settings} $runs {
+        if {[dict get $settings report]} {
+            continue
+        }
+        set config [lsearch -inline -index 1 -exact $configs [dict get $settings config]]
+        set path [file join $build signoff $run spec values.csv]
+        dict set schematic [dict get $settings config] [read_values $path $config schematic]
+        require_rows $path $config [dict get $schematic [dict get $settings config]] datasheet::schematic_row
+    }
 
     # pictures, to a scratch folder first so that a failure leaves the old ones
     set scratch [file join $plots .new[pid]]
@@ -1121,10 +1174,12 @@ proc datasheet::write_all {build tree out peer plots scratch configs reports run
     variable histogram_bin
     set bitcell [lindex $configs 0]
     set array [lindex $configs 1]
-    set lines [spec_rows $configs $values $schematic [dict create bitcell [dict get $reports bitcell] array [dict get $reports array]]]
+    set lines [spec_rows $configs $values $schematic $reports]
     set worst [dict create]
     foreach line $lines {
-        dict set worst [dict get $line row name] [dict get $line after]
+        if {[dict get $line built]} {
+            dict set worst [dict get $line row name] [dict get $line after]
+        }
     }
 
     set bitcell_run [file join $build signoff bitcell]
@@ -1182,7 +1237,8 @@ point of the row."
 
     lappend text "" [heading Specification -] ""
     lappend text "The binding rows come from the locked limits and from our own rows in the configurations. A margin is the\
-distance of the worst value after extraction from its nearer limit, positive where the row is met."
+distance of the worst value after extraction from its nearer limit, positive where the row is met. A row whose cell or\
+bench is not drawn yet has no value and is listed as not built."
     lappend text "" [spec_table $lines false]
     lappend text "" [heading "Stretch rows" ~] ""
     lappend text "Stretch rows are measured and printed and gate nothing."
