@@ -105,8 +105,8 @@ $(BUILD)/lef/bitcell_svt.lef: $(BUILD)/gds/bitcell_svt.gds tools/lef.tcl
 $(BUILD)/lef/bitcell_strap.lef: $(BUILD)/gds/bitcell_strap.gds tools/lef.tcl
 	$(call RUN_MAGIC,tools/lef.tcl,lef_bitcell_strap,CELL=bitcell_strap CLASS="CORE WELLTAP" SITE=bitcell_site)
 
-$(BUILD)/lef/site.lef: $(BUILD)/mag/bitcell_dvt_frame.tcl cells/bitcell_dvt/site.tcl
-	tclsh cells/bitcell_dvt/site.tcl $< $@
+$(BUILD)/lef/site.lef: $(BUILD)/mag/bitcell_dvt_frame.tcl tools/site.tcl
+	tclsh tools/site.tcl $< $@ bitcell_site
 
 # Sizing from hand equations; `make sizing WRITE=--write` rewrites the sizes in params.tcl
 sizing:
@@ -303,8 +303,8 @@ $(BUILD)/lef/precharge.lef: $(BUILD)/gds/precharge.gds tools/lef.tcl
 $(BUILD)/lef/precharge_strap.lef: $(BUILD)/gds/precharge_strap.gds tools/lef.tcl
 	$(call RUN_MAGIC,tools/lef.tcl,lef_precharge_strap,BUILD=$(BUILD) CELL=precharge_strap CLASS="CORE WELLTAP" SITE=precharge_site)
 
-$(BUILD)/lef/precharge_site.lef: $(BUILD)/mag/precharge_frame.tcl cells/precharge/site.tcl
-	tclsh cells/precharge/site.tcl $< $@
+$(BUILD)/lef/precharge_site.lef: $(BUILD)/mag/precharge_frame.tcl tools/site.tcl
+	tclsh tools/site.tcl $< $@ precharge_site
 
 # ---- precharge bench: CI and full forms, bench_form picks the time step
 

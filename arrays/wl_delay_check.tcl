@@ -8,6 +8,7 @@
 # not settled: a check that can't run is no pass.
 
 source [file join [file dirname [file normalize [info script]]] array_rc.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tools post_run.tcl]
 
 namespace eval wl_delay_check {
     # Hand figures of WL0 and BL0 of array_16x16, as arrays/array_rc.tcl works them out from the drawn
@@ -40,29 +41,7 @@ namespace eval wl_delay_check {
 # same value each time.
 proc wl_delay_check::read_figures {path} {
     variable wanted
-    set text [array_rc::slurp $path]
-    if {[string trim $text] eq ""} {
-        error "$path is empty"
-    }
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value] || $name ni $wanted} {
-            continue
-        }
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-            error "$path: $name is '$value', not a number"
-        }
-        if {[dict exists $figures $name] && [dict get $figures $name] != $value} {
-            error "$path: $name is given twice, as [dict get $figures $name] and $value"
-        }
-        dict set figures $name $value
-    }
-    foreach name $wanted {
-        if {![dict exists $figures $name]} {
-            error "$path has no $name"
-        }
-    }
-    return $figures
+    return [post_run::read_figures $path $wanted]
 }
 
 # Hand figures of the run's condition, and each simulated figure beside them. Returns a list of
@@ -135,35 +114,7 @@ proc wl_delay_check::compare {figures} {
 }
 
 proc wl_delay_check::main {argv} {
-    set path ""
-    set report ""
-    for {set index 0} {$index < [llength $argv]} {incr index} {
-        set argument [lindex $argv $index]
-        switch -glob -- $argument {
-            -report {
-                if {$index + 1 >= [llength $argv]} {
-                    error "-report needs a file"
-                }
-                set report [lindex $argv [incr index]]
-            }
-            -* {error "unknown option $argument (use RUN ?-report FILE?)"}
-            default {
-                if {$path ne ""} {
-                    error "one run only, got $path and $argument"
-                }
-                set path $argument
-            }
-        }
-    }
-    if {$path eq ""} {
-        error "no run given"
-    }
-    if {[file isdirectory $path]} {
-        if {$report eq ""} {
-            set report [file join $path wl_delay_check.txt]
-        }
-        set path [file join $path run.log]
-    }
+    lassign [post_run::arguments $argv wl_delay_check.txt] path report
     set rows [compare [read_figures $path]]
     set lines [list "Second figures of $path, simulated over hand"]
     foreach row $rows {

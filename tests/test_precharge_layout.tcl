@@ -104,7 +104,7 @@ case "the site is half the column wide and as tall as the row" {
 
 case_error "the site writer refuses a frame without a height" {has no number for height} {
     set frame [write_text [file join $scratch no_height.tcl] "set frame(width) 1.890\n"]
-    lassign [run_in_root tclsh cells/precharge/site.tcl $frame [file join $scratch no_height.lef]] code output
+    lassign [run_in_root tclsh tools/site.tcl $frame [file join $scratch no_height.lef] precharge_site] code output
     if {$code} {
         error $output
     }

@@ -5,47 +5,18 @@
 # working goes to FILE (by default hand_figure.txt in a run folder). A log that is missing, empty or
 # garbled, or lacks a figure, exits 1.
 
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tools post_run.tcl]
+
 namespace eval precharge_hand {
     variable wanted {precharge_ns hand_current_ua hand_ron_kohm hand_supply_v hand_load_ff hand_band_mv
         hand_pair_w_um hand_equalizer_w_um}
-}
-
-proc precharge_hand::slurp {path} {
-    if {[catch {open $path} handle]} {
-        error "cannot read $path"
-    }
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # The bench's figures, from 'name = number' lines. Every wanted name must be there, once or with the
 # same value each time.
 proc precharge_hand::read_figures {path} {
     variable wanted
-    set text [slurp $path]
-    if {[string trim $text] eq ""} {
-        error "$path is empty"
-    }
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value] || $name ni $wanted} {
-            continue
-        }
-        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-            error "$path: $name is '$value', not a number"
-        }
-        if {[dict exists $figures $name] && [dict get $figures $name] != $value} {
-            error "$path: $name is given twice, as [dict get $figures $name] and $value"
-        }
-        dict set figures $name $value
-    }
-    foreach name $wanted {
-        if {![dict exists $figures $name]} {
-            error "$path has no $name"
-        }
-    }
-    return $figures
+    return [post_run::read_figures $path $wanted]
 }
 
 # The low bitline charges from 0 through its pair device and the equalizer, whose other end the far
@@ -82,35 +53,7 @@ proc precharge_hand::hand {figures} {
 }
 
 proc precharge_hand::main {argv} {
-    set path ""
-    set report ""
-    for {set index 0} {$index < [llength $argv]} {incr index} {
-        set argument [lindex $argv $index]
-        switch -glob -- $argument {
-            -report {
-                if {$index + 1 >= [llength $argv]} {
-                    error "-report needs a file"
-                }
-                set report [lindex $argv [incr index]]
-            }
-            -* {error "unknown option $argument (use RUN ?-report FILE?)"}
-            default {
-                if {$path ne ""} {
-                    error "one run only, got $path and $argument"
-                }
-                set path $argument
-            }
-        }
-    }
-    if {$path eq ""} {
-        error "no run given"
-    }
-    if {[file isdirectory $path]} {
-        if {$report eq ""} {
-            set report [file join $path hand_figure.txt]
-        }
-        set path [file join $path run.log]
-    }
+    lassign [post_run::arguments $argv hand_figure.txt] path report
     set figures [read_figures $path]
     set terms [hand $figures]
     set simulated [expr {[dict get $figures precharge_ns] * 1e-9}]

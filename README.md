@@ -64,13 +64,13 @@ project's configurations (`signoff/bitcell.toml` and the others) include them.
 |---|---|
 | `lib/primitives/` | Magic Tcl layout primitives |
 | `cells/NAME/` | parameters, layout script, schematic and symbol of each cell |
-| `cells/bitcell_dvt/` | also the scripts that serve only the bitcell: hand-equation sizing and the device constants it reads, the post scripts of the write-trip, N-curve, read-current and DRV benches, the read-current gain table, the mismatch summary, the LEF site of the bitcell row, and the run of the kit's SRAM cell beside ours |
+| `cells/bitcell_dvt/` | also the scripts that serve only the bitcell: hand-equation sizing and the device constants it reads, the post scripts of the write-trip, N-curve, read-current and DRV benches, the read-current gain table, the mismatch summary, and the run of the kit's SRAM cell beside ours |
 | `arrays/` | array sizes, the tiling script, the schematic generator, the generated array schematics and symbols, and the scripts that serve only the arrays (pattern writer and checker, word-line delay bench and check, RC hand figures, wiring corners, the check of the behavioural model against the pattern runs, the 16x16's simulation netlist and its check against Magic's) |
-| `cells/precharge/` | also the precharge bench's hand figure (`hand_figure.tcl`) and the writer of the precharge row's LEF site |
+| `cells/precharge/` | also the precharge bench's hand figure (`hand_figure.tcl`) |
 | `bank/` | the bank's budget deck with ideal periphery stand-ins (`make bank-budget`) |
 | `benches/` | xschem testbenches |
-| `lef/` | committed LEF views and the row site |
+| `lef/` | committed LEF views and the row sites |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `tools/` | scripts that several blocks share: Magic batch driver, LEF writer, SNM measure, schematic gate, datasheet and its plots, corner-crossing tables, GDS layer lister and the writer of parameter fault patches |
+| `tools/` | scripts that several blocks share: Magic batch driver, LEF writer, row site writer, SNM measure, schematic gate, datasheet and its plots, corner-crossing tables, GDS layer lister and the writer of parameter fault patches |
 | `tests/` | own tests (`tests/run.tcl`), their inputs and the deliberate-bug patches |
 | `doc/` | design notes and the design review table |
