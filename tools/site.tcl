@@ -1,7 +1,7 @@
-# Writes the row site of the bitcell library from the bitcell's row frame: half the bitcell wide
-lassign $argv frame_file output
-if {$frame_file eq "" || $output eq ""} {
-    puts stderr "usage: tclsh cells/bitcell_dvt/site.tcl FRAME OUTPUT"
+# Writes the row site of a row library from its row frame: half the column wide
+lassign $argv frame_file output site
+if {$frame_file eq "" || $output eq "" || $site eq "" || $argc != 3} {
+    puts stderr "usage: tclsh tools/site.tcl FRAME OUTPUT SITE"
     exit 2
 }
 source $frame_file
@@ -15,10 +15,10 @@ set width [format %.3f [expr {$frame(width) / 2.0}]]
 file mkdir [file dirname $output]
 set handle [open $output w]
 puts $handle "VERSION 5.7 ;"
-puts $handle "SITE bitcell_site"
+puts $handle "SITE $site"
 puts $handle "  CLASS CORE ;"
 puts $handle "  SYMMETRY X Y ;"
 puts $handle "  SIZE $width BY $frame(height) ;"
-puts $handle "END bitcell_site"
+puts $handle "END $site"
 puts $handle "END LIBRARY"
 close $handle
