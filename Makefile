@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschem
 JOBS ?= 2
 BUILD := build
 
-.PHONY: all views layouts schematics benches lefs signoff schematic-gate test tests characterise update-lef extracted sizing constants clean
+.PHONY: all views layouts schematics benches lefs signoff schematic-gate test tests characterise update-lef extracted sizing mux-sizing constants clean
 
 # Sign-off runs first, then what reads them; a failing run does not stop the datasheet from recording it
 all: views
@@ -112,9 +112,14 @@ $(BUILD)/lef/site.lef: $(BUILD)/mag/bitcell_dvt_frame.tcl tools/site.tcl
 sizing:
 	tclsh cells/bitcell_dvt/sizing.tcl $(WRITE)
 
-# Device constants of the kit's models, measured once and committed as a test case
+# Read pfet of the column mux from the droop; `make mux-sizing WRITE=--write` rewrites mux(read_w)
+mux-sizing:
+	tclsh cells/column_mux/sizing.tcl $(WRITE)
+
+# Device constants of the kit's models, measured once and committed as test cases
 constants:
 	tclsh cells/bitcell_dvt/device_constants.tcl -o tests/cases/device_constants.tcl
+	tclsh cells/bitcell_dvt/device_constants.tcl -deck cells/column_mux/device_constants.sp -params cells/column_mux/params.tcl -ioff 1 -o tests/cases/column_mux_constants.tcl
 
 # Flat extracted netlists, as signoff simulates them
 extracted: $(BUILD)/extracted/bitcell_dvt.spice
@@ -318,11 +323,62 @@ $(BUILD)/benches/precharge_full.spice: benches/precharge.sch cells/precharge/pre
 $(BUILD)/benches/precharge.spice: benches/precharge.sch cells/precharge/precharge.sch cells/precharge/precharge.sym $(PRECHARGE_PARAMS)
 	@$(call NETLIST,source $(PRECHARGE_PARAMS); set bench_form ci,$(PRECHARGE_SUBCKT))
 
+# ---- column mux row: one group of four columns to a data-line pair, and its strap
+
+MUX_CELLS := column_mux column_mux_strap
+MUX_PARAMS ?= cells/column_mux/params.tcl
+MUX_SUBCKT := ^\.subckt column_mux BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 DL DLB VDD VSS$$
+MUX_STRAP_SUBCKT := ^\.subckt column_mux_strap SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 VDD VSS$$
+
+layouts: $(foreach cell,$(MUX_CELLS),$(BUILD)/gds/$(cell).gds)
+schematics: $(foreach cell,$(MUX_CELLS),$(BUILD)/schematic/$(cell).spice)
+lefs: $(foreach cell,$(MUX_CELLS),$(BUILD)/lef/$(cell).lef)
+
+$(BUILD)/gds/column_mux.gds $(BUILD)/mag/column_mux_frame.tcl &: cells/column_mux/layout.tcl $(MUX_PARAMS) $(BUILD)/mag/bitcell_dvt_frame.tcl $(PRIMITIVES)
+	$(call RUN_MAGIC,cells/column_mux/layout.tcl,layout_column_mux,BUILD=$(BUILD) PARAMS=$(MUX_PARAMS))
+
+$(BUILD)/gds/column_mux_strap.gds: cells/column_mux_strap/layout.tcl $(BUILD)/mag/column_mux_frame.tcl $(PRIMITIVES)
+	$(call RUN_MAGIC,cells/column_mux_strap/layout.tcl,layout_column_mux_strap,BUILD=$(BUILD))
+
+$(BUILD)/schematic/column_mux.spice: cells/column_mux/column_mux.sch cells/column_mux/column_mux.sym $(MUX_PARAMS)
+	@$(call NETLIST,set top_is_subckt 1; source $(MUX_PARAMS),$(MUX_SUBCKT))
+
+$(BUILD)/schematic/column_mux_strap.spice: cells/column_mux_strap/column_mux_strap.sch cells/column_mux_strap/column_mux_strap.sym
+	@$(call NETLIST,set top_is_subckt 1,$(MUX_STRAP_SUBCKT))
+
+# Blocks with their wells tied inside, so the LEF has no site
+$(BUILD)/lef/column_mux.lef: $(BUILD)/gds/column_mux.gds tools/lef.tcl
+	$(call RUN_MAGIC,tools/lef.tcl,lef_column_mux,BUILD=$(BUILD) CELL=column_mux CLASS=BLOCK)
+
+$(BUILD)/lef/column_mux_strap.lef: $(BUILD)/gds/column_mux_strap.gds tools/lef.tcl
+	$(call RUN_MAGIC,tools/lef.tcl,lef_column_mux_strap,BUILD=$(BUILD) CELL=column_mux_strap CLASS=BLOCK)
+
+# ---- column mux benches: CI and full forms, bench_form picks the step
+
+MUX_SOURCES := cells/column_mux/column_mux.sch cells/column_mux/column_mux.sym $(MUX_PARAMS)
+MUX_BENCHES := column_mux mux_droop mux_write
+# The droop and write benches draw the bitcell's devices, so they read its parameters too
+MUX_CELL_BENCHES := mux_droop mux_write
+
+benches: $(foreach bench,$(MUX_BENCHES),$(BUILD)/benches/$(bench).spice $(BUILD)/benches/$(bench)_full.spice)
+
+$(BUILD)/benches/column_mux_full.spice: benches/column_mux.sch $(MUX_SOURCES)
+	@$(call NETLIST,source $(MUX_PARAMS); set bench_form full,$(MUX_SUBCKT))
+
+$(BUILD)/benches/column_mux.spice: benches/column_mux.sch $(MUX_SOURCES)
+	@$(call NETLIST,source $(MUX_PARAMS); set bench_form ci,$(MUX_SUBCKT))
+
+$(MUX_CELL_BENCHES:%=$(BUILD)/benches/%_full.spice): $(BUILD)/benches/%_full.spice: benches/%.sch $(MUX_SOURCES) $(CELL_SOURCES) $(BITCELL_PARAMS)
+	@$(call NETLIST,source $(MUX_PARAMS); source $(BITCELL_PARAMS); set bench_form full,$(MUX_SUBCKT))
+
+$(MUX_CELL_BENCHES:%=$(BUILD)/benches/%.spice): $(BUILD)/benches/%.spice: benches/%.sch $(MUX_SOURCES) $(CELL_SOURCES) $(BITCELL_PARAMS)
+	@$(call NETLIST,source $(MUX_PARAMS); source $(BITCELL_PARAMS); set bench_form ci,$(MUX_SUBCKT))
+
 # ---- sign-off
 
 SIGNOFF_CONFIGS := bitcell primitives array periphery
 SCHEMATIC_BENCHES := $(BENCHES) $(addprefix svt_,$(TWIN_BENCHES))
-PERIPHERY_BENCHES := precharge
+PERIPHERY_BENCHES := precharge $(MUX_BENCHES)
 TIMED = start=$$(date +%s); $(1); code=$$?; echo "$(2): $$(( $$(date +%s) - start )) s, exit $$code" | tee -a $(BUILD)/tests/wall_times.log; [ $$code -eq 0 ]
 
 signoff:

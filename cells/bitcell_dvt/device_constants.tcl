@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
-# Measures the hand-equation constants of the bitcell transistors and writes them as a Tcl file
+# Measures the hand-equation constants of the transistors of a deck, the bitcell's by default, and writes them as a Tcl file
 #
-#   tclsh cells/bitcell_dvt/device_constants.tcl ?-o FILE? ?-corners LIST?   (default tests/cases/device_constants.tcl)
+#   tclsh cells/bitcell_dvt/device_constants.tcl ?-o FILE? ?-corners LIST? ?-deck FILE? ?-params FILE? ?-ioff 0|1?
+# The defaults are the bitcell's deck and parameters, written to tests/cases/device_constants.tcl.
+# With -ioff 1 each row also holds the off current.
 
 namespace eval constants {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -205,7 +207,7 @@ proc constants::sigma_expression {model models_fet models_global} {
 }
 
 # Constants of one device from the five sweeps of one corner and temperature
-proc constants::measure {tables branch width length} {
+proc constants::measure {tables branch width length {off 0}} {
     variable vds_linear
     variable vds_saturation
     variable vds_output
@@ -226,9 +228,51 @@ proc constants::measure {tables branch width length} {
     set m [knee $vt $vtcc $pc $ec]
     set i_high [value_at [column $diode v-sweep] [column $diode $branch] $vgs_high]
 
-    return [list vt [format %.4f $vt] vtcc [format %.4f $vtcc] body [format %.4f [expr {($vt_body - $vt) / $vsb_body}]] \
+    set row [list vt [format %.4f $vt] vtcc [format %.4f $vtcc] body [format %.4f [expr {($vt_body - $vt) / $vsb_body}]] \
         dibl [format %.4f $dibl] pc [format %.5e $pc] ec [format %.4f $ec] pv [format %.4f $pv] \
         m [format %.5f $m] fit_low $low idsat [format %.4e $i_high]]
+    if {$off} {
+        lappend row ioff [format %.4e [value_at [column $saturation v-sweep] [column $saturation $branch] 0.0]]
+    }
+    return $row
+}
+
+# Temperature list of a parameter file: the temp entry of the one array that has it
+proc constants::cell_temps {file} {
+    set probe [interp create -safe]
+    set code [catch {
+        $probe eval [slurp $file]
+        set found {}
+        foreach name [$probe eval info vars] {
+            if {[$probe eval [list array exists $name]] && [$probe eval [list info exists ${name}(temp)]]} {
+                lappend found [$probe eval [list set ${name}(temp)]]
+            }
+        }
+        set found
+    } temps]
+    interp delete $probe
+    if {$code} {
+        error "cannot read the temperature list of $file: $temps"
+    }
+    if {[llength $temps] != 1} {
+        error "$file sets [llength $temps] temperature lists, expected one"
+    }
+    set temps [lindex $temps 0]
+    if {[llength $temps] == 0 || [lsearch -not -regexp $temps {^-?[0-9]+(\.[0-9]*)?$}] >= 0} {
+        error "the temperature list of $file is not a list of numbers: $temps"
+    }
+    return $temps
+}
+
+# Path below the project's root as written in the header, or the whole path
+proc constants::relative {path} {
+    variable root
+    set parts [file split $path]
+    set base [file split $root]
+    if {[lrange $parts 0 [llength $base]-1] eq $base} {
+        return [file join {*}[lrange $parts [llength $base] end]]
+    }
+    return $path
 }
 
 proc constants::main {argv} {
@@ -244,10 +288,19 @@ proc constants::main {argv} {
     set param_file [file join $root cells bitcell_dvt params.tcl]
     set constants_file [file join $root tests cases device_constants.tcl]
     set corners {tt ss ff sf fs}
+    set off 0
     foreach {option value} $argv {
         switch -- $option {
             -o {set constants_file [file normalize $value]}
             -corners {set corners $value}
+            -deck {set deck_file [file normalize $value]}
+            -params {set param_file [file normalize $value]}
+            -ioff {
+                if {![string is boolean -strict $value]} {
+                    error "-ioff takes 0 or 1, not '$value'"
+                }
+                set off [string is true $value]
+            }
             default {error "unknown option $option"}
         }
     }
@@ -267,16 +320,17 @@ proc constants::main {argv} {
         error "ngspice does not run: $version"
     }
 
-    # The deck's temperatures must be the cell's
-    set probe [interp create -safe]
-    set code [catch {$probe eval [slurp $param_file]; $probe eval {set param(temp)}} temps]
-    interp delete $probe
-    if {$code} {
-        error "cannot read the temperature list of $param_file: $temps"
-    }
+    # The deck must cover every temperature of the cell, and its own list is the one measured
+    set cell_temps [cell_temps $param_file]
     set deck [slurp $deck_file]
-    if {![regexp {foreach celsius ([-0-9 ]+)\n} $deck -> deck_temps] || [lsort -real $deck_temps] ne [lsort -real $temps]} {
-        error "the deck's temperatures do not match $param_file ($temps)"
+    if {![regexp {foreach celsius ([-0-9 ]+)\n} $deck -> temps]} {
+        error "$deck_file has no temperature loop"
+    }
+    set temps [list {*}$temps]
+    foreach celsius $cell_temps {
+        if {[lsearch -exact -real $temps $celsius] < 0} {
+            error "the deck's temperatures ($temps) do not cover those of $param_file ($cell_temps)"
+        }
     }
 
     # Devices of the deck, each with its ammeter v<tag> in the drain
@@ -319,7 +373,7 @@ proc constants::main {argv} {
             }
             foreach device $devices {
                 lassign $device tag model width length
-                if {[catch {measure $tables v$tag#branch $width $length} row]} {
+                if {[catch {measure $tables v$tag#branch $width $length $off} row]} {
                     error "$model W $width L $length at $corner, $celsius C: $row"
                 }
                 set result($model,$width,$length,$corner,$celsius) $row
@@ -330,7 +384,7 @@ proc constants::main {argv} {
 
     # Output
     set lines {}
-    lappend lines "# Generated by cells/bitcell_dvt/device_constants.tcl from cells/bitcell_dvt/device_constants.sp; rerun it to change this file"
+    lappend lines "# Generated by cells/bitcell_dvt/device_constants.tcl from [relative $deck_file]; rerun it to change this file"
     lappend lines "set constants(source) [list "$version, [file tail $models], sky130A"]"
     lappend lines "set constants(corners) [list $corners]"
     lappend lines "set constants(temps) [list $temps]"
@@ -344,6 +398,9 @@ proc constants::main {argv} {
     lappend lines "# pc (A/V2) and ec (V) through the drain-on-gate currents at fit_low and $vgs_high V, pv from Id at"
     lappend lines "#   |Vgs| $vgs_high V and |Vds| $vds_output V, m (V) so that Id at vtcc is the threshold current"
     lappend lines "# idsat: |Id| at |Vgs| = |Vds| = $vgs_high V (A)"
+    if {$off} {
+        lappend lines "# ioff: |Id| at Vgs 0 and |Vds| $vds_saturation V, channel and drain junction together (A)"
+    }
     lappend lines "set constants(devices) [list [lmap device $devices {lrange $device 1 end}]]"
     foreach device $devices {
         lassign $device tag model width length

@@ -6,9 +6,11 @@ transistors are low-Vt (`nfet_01v8_lvt`) for read current, and the latch is stan
 ordinary logic rules by our own Magic Tcl primitives in `lib/primitives/`, extracted, and signed off over
 the specification's corners.
 
-The bitline periphery of the 16x16 bank is being added cell by cell. The first is `precharge`, two
-`pfet_01v8` pull-ups and an equalizer on the array's column pitch with its strap cell, signed off in
-`signoff/periphery.toml`; the column mux and the current-mode sense amplifier stand in `signoff/pending`.
+The bitline periphery of the 16x16 bank is being added cell by cell, signed off in
+`signoff/periphery.toml`. `precharge` holds two `pfet_01v8` pull-ups and an equalizer on the array's
+column pitch. `column_mux` joins one group of four columns to a data-line pair through a transmission
+gate on each bitline, whose `pfet_01v8` is sized for the cell's read current in current-mode sensing.
+Each has its strap cell. The current-mode sense amplifier stands in `signoff/pending`.
 
 ## Set-up
 
@@ -27,7 +29,8 @@ Other targets:
 | `make bank-budget` | times one bank-sized run (12 cycles of 5 ns) of the 16x16 behind ideal periphery stand-ins on one core, outside CI |
 | `make crossings` | runs each block's shortest bench past the sign-off grid, outside CI, and writes the tables of `doc/corner_crossings.rst` |
 | `make sizing` | prints the hand-equation sizing of the bitcell; `make sizing WRITE=--write` writes the sizes into `cells/bitcell_dvt/params.tcl` |
-| `make constants` | measures the device constants that the sizing uses again from the kit's models |
+| `make mux-sizing` | prints the hand-equation sizing of the column mux's read pfet from the read droop; `WRITE=--write` writes its width into `cells/column_mux/params.tcl` |
+| `make constants` | measures the device constants that the sizings use again from the kit's models |
 | `make update-lef` | copies freshly built LEF views over the committed ones in `lef/` after a layout change |
 
 The own tests are `tests/test_*.tcl`, run by `tclsh tests/run.tcl` (or `make tests`). A failing case listed in
@@ -67,6 +70,7 @@ project's configurations (`signoff/bitcell.toml` and the others) include them.
 | `cells/bitcell_dvt/` | also the scripts that serve only the bitcell: hand-equation sizing and the device constants it reads, the post scripts of the write-trip, N-curve, read-current and DRV benches, the read-current gain table, the mismatch summary, and the run of the kit's SRAM cell beside ours |
 | `arrays/` | array sizes, the tiling script, the schematic generator, the generated array schematics and symbols, and the scripts that serve only the arrays (pattern writer and checker, word-line delay bench and check, RC hand figures, wiring corners, the check of the behavioural model against the pattern runs, the 16x16's simulation netlist and its check against Magic's) |
 | `cells/precharge/` | also the precharge bench's hand figure (`hand_figure.tcl`) |
+| `cells/column_mux/` | also the mux's sizing script, the deck of its device constants, the generator of its schematic and symbol, and the hand figures of its benches (`hand_figure.tcl`) |
 | `bank/` | the bank's budget deck with ideal periphery stand-ins (`make bank-budget`) |
 | `benches/` | xschem testbenches |
 | `lef/` | committed LEF views and the row sites |
