@@ -116,7 +116,7 @@ Findings
      - One 16x16 pattern run took 311 s on one core at fdd36ef, so four bank runs and two fault runs in series would take CI on 2 cores to about 95 minutes.
      - high
      - The 16x16 run comes down at least threefold before the bank is built, by a lever chosen by measurement and shown not to move the figures, and one bank-sized run is timed before the bank's timing is fixed.
-     - ``doc/array_netlist.rst`` gives the measurements that chose the lever. Coupling capacitors fill the circuit matrix, not the supply meshes: on a copy of signoff's deck at ss, 1.4 V, 125 C, grounding every capacitor cut KLU's fill-in from 1,565,656 to 358,690 non-zeroes, while collapsing the meshes gave 577,582 and moved the bitlines by 15.9 mV. The 16x16 now runs on ``build/reduced/array_16x16.spice``, Magic's netlist with every coupling under 0.1 fF between nets other than the bitlines and supplies grounded at both ends (``arrays/ground_coupling.tcl``, ``tests/test_ground_coupling.tcl``), given to signoff through the ``extracted`` key. One ``pattern_16x16`` run at ss, 1.4 V, 125 C, on one core (``taskset -c 7``) with other jobs on the other cores, ran the deck of the sign-off run of commit e2ce93e in 73.2 s against 299.2 s on Magic's netlist: set-up 8.4 s against 8.8 s (loading 2.9 s, subcircuit and parameter expansion 4.0 s, parsing 1.6 s), factorisation 48.8 s against 268.5 s, device loading 12.9 s, with 646,280 non-zeroes after fill-in against 1,565,656 and 1039 iterations over 293 time points. The set-up of 58 s in the plan's figure was not seen here, where signoff's ``.spiceinit`` sets ``ngbehavior=hsa``. The goal of 60 s was missed: the factorisation of the couplings that touch the bitlines, which must stay (grounding them moves a sample by up to 6 mV), and the device model loads bound it. ``make netlist-check``, in ``make test``, compares all 128 sampled bitlines of each point with the same bench on Magic's netlist of the same extraction: in the sign-off run of commit e2ce93e the largest difference was 0.670 mV at ss, 1.4 V, 125 C and 1.260 mV at ff, 1.95 V, -40 C against a fresh extraction. A fresh extraction moves single samples by up to 2.9 mV by itself, and in ``.ci/run`` on a clean clone of commit 2c4de0d that comparison failed at 4.746 mV, so the check now runs Magic's netlist of the same extraction. Against the same extraction, as the target now runs, ``make netlist-check`` on that sign-off run read 0.909 mV at ss, 1.4 V, 125 C and 0.255 mV at ff, 1.95 V, -40 C. In that sign-off run (``signoff run signoff/array.toml -j 4``) every pattern row read 0 errors at all 12 points, the least split of the 16x16 was 652.6 mV (652.4 to 653.9 mV before), the far-end delay ratios 0.758 and 1.165 (0.756 and 1.162 before) and the sense margin 306.0 ps (306.0 to 306.4 ps before). No row, point, corner or cycle was dropped. The 8x8 stays on Magic's netlist, because its faults need the fault copy's fresh extraction. The bank's budget was measured with ``make bank-budget``: ``bank/standin_bench.tcl`` writes one bank-sized run of 12 cycles of 5 ns with the bank's order of events (PREB, then select and SAE, then the word line) and ideal precharge, mux, load and comparator, on the 16x16's own netlist. At ss, 1.4 V, 125 C it took 249.0 s of ngspice on one core with other jobs running (256 s with signoff's set-up): 1091 time points, 3199 iterations, 178.9 s of factorisation, and every DOUT sample read right. Four sign-off runs and two fault runs that follow one another therefore cost about 26 CPU-minutes, and the two fault runs alone take about 9 minutes of one core, so the bank will add roughly 13 to 15 minutes to a two-core CI. ``.ci/run`` on a clean clone of commit a3db108, held to two cores (``taskset -c 0,1``, so ``JOBS=2``) with an empty HOME and other single-core jobs on the other six cores, ended green in 1777 s (29.6 minutes), 876 passed and 0 failed: the array configuration 1273 s (its spec check 813 s against 2242 s at 2d86c21, its faults 460 s), the bitcell configuration 205 s, the schematic run 41 s and the kit peer 36 s. Its netlist check read 0.913 mV at ss, 1.4 V, 125 C and 0.253 mV at ff, 1.95 V, -40 C, and the least split of the 16x16 652.5 mV (column 15, cycle 6), of the 8x8 1038.1 mV. The array's faults (``wl_poly_open``'s 12 runs one after another on one core) are now the longest single step. With the precharge cell and ``signoff/periphery.toml`` in ``make test`` (its 20 precharge runs, the 20 of its fault and the drawn checks, about 25 CPU-seconds; 13 s on two cores), ``.ci/run`` on a clean clone of commit 8759af1, held to two cores in the same way, ended green in 1870 s (31.2 minutes), 947 passed and 0 failed: the array configuration 1310 s, the bitcell configuration 248 s, the periphery 13 s and its schematic run 4 s.
+     - ``doc/array_netlist.rst`` gives the measurements that chose the lever. Coupling capacitors fill the circuit matrix, not the supply meshes: on a copy of signoff's deck at ss, 1.4 V, 125 C, grounding every capacitor cut KLU's fill-in from 1,565,656 to 358,690 non-zeroes, while collapsing the meshes gave 577,582 and moved the bitlines by 15.9 mV. The 16x16 now runs on ``build/reduced/array_16x16.spice``, Magic's netlist with every coupling under 0.1 fF between nets other than the bitlines and supplies grounded at both ends (``arrays/ground_coupling.tcl``, ``tests/test_ground_coupling.tcl``), given to signoff through the ``extracted`` key. One ``pattern_16x16`` run at ss, 1.4 V, 125 C, on one core (``taskset -c 7``) with other jobs on the other cores, ran the deck of the sign-off run of commit e2ce93e in 73.2 s against 299.2 s on Magic's netlist: set-up 8.4 s against 8.8 s (loading 2.9 s, subcircuit and parameter expansion 4.0 s, parsing 1.6 s), factorisation 48.8 s against 268.5 s, device loading 12.9 s, with 646,280 non-zeroes after fill-in against 1,565,656 and 1039 iterations over 293 time points. The set-up of 58 s in the plan's figure was not seen here, where signoff's ``.spiceinit`` sets ``ngbehavior=hsa``. The goal of 60 s was missed: the factorisation of the couplings that touch the bitlines, which must stay (grounding them moves a sample by up to 6 mV), and the device model loads bound it. ``make netlist-check``, in ``make test``, compares all 128 sampled bitlines of each point with the same bench on Magic's netlist of the same extraction: in the sign-off run of commit e2ce93e the largest difference was 0.670 mV at ss, 1.4 V, 125 C and 1.260 mV at ff, 1.95 V, -40 C against a fresh extraction. A fresh extraction moves single samples by up to 2.9 mV by itself, and in ``.ci/run`` on a clean clone of commit 2c4de0d that comparison failed at 4.746 mV, so the check now runs Magic's netlist of the same extraction. Against the same extraction, as the target now runs, ``make netlist-check`` on that sign-off run read 0.909 mV at ss, 1.4 V, 125 C and 0.255 mV at ff, 1.95 V, -40 C. In that sign-off run (``signoff run signoff/array.toml -j 4``) every pattern row read 0 errors at all 12 points, the least split of the 16x16 was 652.6 mV (652.4 to 653.9 mV before), the far-end delay ratios 0.758 and 1.165 (0.756 and 1.162 before) and the sense margin 306.0 ps (306.0 to 306.4 ps before). No row, point, corner or cycle was dropped. The 8x8 stays on Magic's netlist, because its faults need the fault copy's fresh extraction. The bank's budget was measured with ``make bank-budget``: ``bank/standin_bench.tcl`` writes one bank-sized run of 12 cycles of 5 ns with the bank's order of events (PREB, then select and SAE, then the word line) and ideal precharge, mux, load and comparator, on the 16x16's own netlist. At ss, 1.4 V, 125 C it took 249.0 s of ngspice on one core with other jobs running (256 s with signoff's set-up): 1091 time points, 3199 iterations, 178.9 s of factorisation, and every DOUT sample read right. Four sign-off runs and two fault runs that follow one another therefore cost about 26 CPU-minutes, and the two fault runs alone take about 9 minutes of one core, so the bank will add roughly 13 to 15 minutes to a two-core CI. ``.ci/run`` on a clean clone of commit a3db108, held to two cores (``taskset -c 0,1``, so ``JOBS=2``) with an empty HOME and other single-core jobs on the other six cores, ended green in 1777 s (29.6 minutes), 876 passed and 0 failed: the array configuration 1273 s (its spec check 813 s against 2242 s at 2d86c21, its faults 460 s), the bitcell configuration 205 s, the schematic run 41 s and the kit peer 36 s. Its netlist check read 0.913 mV at ss, 1.4 V, 125 C and 0.253 mV at ff, 1.95 V, -40 C, and the least split of the 16x16 652.5 mV (column 15, cycle 6), of the 8x8 1038.1 mV. The array's faults (``wl_poly_open``'s 12 runs one after another on one core) are now the longest single step. With the precharge cell and ``signoff/periphery.toml`` in ``make test`` (its 20 precharge runs, the 20 of its fault and the drawn checks, about 25 CPU-seconds; 13 s on two cores), ``.ci/run`` on a clean clone of commit 8759af1, held to two cores in the same way, ended green in 1870 s (31.2 minutes), 947 passed and 0 failed: the array configuration 1310 s, the bitcell configuration 248 s, the periphery 13 s and its schematic run 4 s. With the column mux and its strap in ``signoff/periphery.toml`` (60 runs of its three benches, 20 of its fault and the drawn checks of two more cells), ``.ci/run`` on a clean clone of commit 3d23005, held to two cores in the same way, ended green in 1524 s (25.4 minutes), 1073 passed and 0 failed: the array configuration 1015 s, the bitcell configuration 187 s, the periphery 66 s and its schematic run 19 s.
 
 The review of the plan also noted two facts that are not faults of it. The read-current gain over the standard-Vt twin is about 25 % at 1.4 V but only 15 to 17 % at 1.8 V, so that stretch row is expected to miss at 1.8 V. The kit's sf model file shifts the nfet threshold further than ff does, so the worst read SNM lies at sf.
 
