@@ -1,35 +1,11 @@
 # Precharge row: column pitch, bitlines against the bitcell's, seams with its strap and the array
 source [file join [file dirname [info script]] harness.tcl]
-source [file join $harness::root lib primitives tile.tcl]
+source [file join $harness::root tests built_cells.tcl]
 
-set library [file join $harness::root build mag]
 set scratch [file join $harness::root build tests precharge_layout]
 set cells [file join $scratch cells]
 file delete -force $scratch
 file mkdir $cells
-
-proc cell_of {name} {
-    return [tile::read_cell [file join $::library $name.mag]]
-}
-
-# Box in internal units of the label text on layer, from a built cell
-proc label_box {name text layer} {
-    foreach label [dict get [cell_of $name] labels] {
-        if {[lindex $label 0] eq $text && [lindex $label 1] eq $layer} {
-            return [lrange $label 2 5]
-        }
-    }
-    error "$name has no label $text on $layer"
-}
-
-proc size_of {name} {
-    lassign [dict get [cell_of $name] outline] x0 y0 x1 y1
-    return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
-}
-
-proc um {units} {
-    return [prim::um $units]
-}
 
 # A copy of a built cell under a new name, with each rect line of one section passed through change
 # and the outline widened by grow internal units

@@ -21,11 +21,13 @@ namespace eval mux_sizing {
     variable off_bias 1.8
 
     # Magic's extraction of the kit puts this on each diffusion contact cut (ohm), and a strip of a
-    # finger holds one cut every 0.34 um. The shared bitline strip carries both fingers and the two
-    # data-line strips one each, so a device has 1.5 cuts' worth of its strip in series. Set contacts
-    # to 0 for the schematic's figures.
+    # finger, inset 0.04 um from the diffusion's ends, holds a 0.17 um cut every 0.34 um. The shared
+    # bitline strip carries both fingers and the two data-line strips one each, so a device has 1.5
+    # cuts' worth of its strip in series. Set contacts to 0 for the schematic's figures.
     variable cut_resistance {pfet_01v8 585.0 nfet_01v8 185.0}
+    variable cut 0.17
     variable cut_pitch 0.34
+    variable cut_inset 0.04
     variable contacts 1
 
     # Hand figures without contacts against ngspice DC runs of the same two-finger devices and of the
@@ -185,13 +187,15 @@ proc mux_sizing::gate {corner celsius read_w write_w read_l write_l} {
 proc mux_sizing::series {model w} {
     variable contacts
     variable cut_resistance
+    variable cut
     variable cut_pitch
+    variable cut_inset
     variable fingers
     if {!$contacts || $w == 0} {
         return 0.0
     }
-    set strip [expr {$w / $fingers - 2 * 0.04}]
-    set cuts [expr {max(1, int(floor(($strip - 0.17) / $cut_pitch + 1e-9)) + 1)}]
+    set strip [expr {$w / $fingers - 2 * $cut_inset}]
+    set cuts [expr {max(1, int(floor(($strip - $cut) / $cut_pitch + 1e-9)) + 1)}]
     return [expr {1.5 * [dict get $cut_resistance $model] / $cuts}]
 }
 
