@@ -101,7 +101,7 @@ Findings
      - A mux sized by ``mux_ron`` alone (2.6/0.2 um ``pfet_01v8``) drops 315 to 460 mV at the cell's read current with an ideal amplifier behind it, against 300 mV of droop.
      - high
      - The mux pfet and the amplifier's load are sized together from the droop at the cell's largest read current, L stays at 0.2 um or more, and ``sense_droop`` is measured with the bitcell's read stack pulling 25 fF through one extracted mux gate.
-     - The mux's half is built. ``cells/column_mux/sizing.tcl`` (``make mux-sizing``) solves the bitline level at which the transmission gate carries the cell's read current from a data line held at VDD, by hand equations on the device constants and with the contact cuts of each finger, at every point of ``sense_droop``, and gives the mux 150 mV of the 300 mV. Its least read pfet is 10.3 um at L 0.2 um (two fingers), with a hand droop of 122.7 mV at sf, 1.4 V, -40 C, where the pfet is weakest and the cell current largest (108 uA), and a margin of 26 mV for the hand's error and the extraction. The bench ``mux_droop`` in ``signoff/periphery.toml`` draws the read stack beside one extracted ``column_mux`` gate and holds the mux's share in our own row ``mux_droop``: in ``signoff run signoff/periphery.toml`` in this tree it read 123.6 mV at sf, 1.4 V, -40 C after extraction (112.7 mV on the schematic), and ``mux_droop_hand_ratio`` held it to the sizing script's figure at 1.007. ``mux_ron`` read 3.07 kohm at ss, 1.4 V, 125 C (the nfet's end of the line) and ``mux_leakage`` 6.1 nA at fs, 1.95 V, 125 C. The amplifier's half, ``sense_droop`` through the mux into the amplifier, comes with the sense amplifier (``periphery:spec:sense_droop*`` and ``part:sizing/sense_amp`` in ``signoff/pending``).
+     - The mux's half is built. ``cells/column_mux/sizing.tcl`` (``make mux-sizing``) solves the bitline level at which the transmission gate carries the cell's read current from a data line held at VDD, by hand equations on the device constants and with the contact cuts of each finger, at every point of ``sense_droop``, and gives the mux 150 mV of the 300 mV. Its least read pfet is 10.3 um at L 0.2 um (two fingers), with a hand droop of 122.7 mV at sf, 1.4 V, -40 C, where the pfet is weakest and the cell current largest (108 uA), and a margin of 26 mV for the hand's error and the extraction. The bench ``mux_droop`` in ``signoff/periphery.toml`` draws the read stack beside one extracted ``column_mux`` gate and holds the mux's share in our own row ``mux_droop``: in ``signoff run signoff/periphery.toml`` of ``.ci/run`` on a clean clone of commit 3d23005 it read 123.6 mV at sf, 1.4 V, -40 C after extraction (112.7 mV on the schematic), and ``mux_droop_hand_ratio`` held it to the sizing script's figure at 1.007. ``mux_ron`` read 3.07 kohm at ss, 1.4 V, 125 C (the nfet's end of the line) and ``mux_leakage`` 6.1 nA at fs, 1.95 V, 125 C. The amplifier's half, ``sense_droop`` through the mux into the amplifier, comes with the sense amplifier (``periphery:spec:sense_droop*`` and ``part:sizing/sense_amp`` in ``signoff/pending``).
    * - R18
      - Cutting the equalizer's gate from PREB leaves it floating, and with the pattern bench's 1e12 ohm shunt the faulted precharge is faster than the clean one (0.74 against 0.83 ns).
      - medium

@@ -40,12 +40,13 @@ namespace eval mux_sizing {
     variable droop_error_low -0.0075
     variable droop_error_high 0.0065
 
-    # The extracted droop bench reads over the hand with its contacts. At 9.6 um it read 149.4 mV at
-    # sf, 1.4 V, -40 C against 133.4 mV by hand (123.5 mV on the schematic), because Magic's extraction
-    # put about 208 ohm between the data line and each finger's outer contact. At 10.4 and 10.6 um it
-    # put about 57 ohm there, and 208 ohm again at 7.2, 10.0 and 10.8 um, and we have not found what
-    # picks one or the other. The margin holds the hand's largest shortfall (10 mV) and the larger
-    # excess (16 mV).
+    # The extracted droop bench reads over the hand with its contacts. At 9.6 um (signoff run
+    # signoff/periphery.toml) it read 149.4 mV at sf, 1.4 V, -40 C against 133.4 mV by hand (123.5 mV
+    # on the schematic), because Magic's extraction put about 208 ohm between the data line and each
+    # finger's outer contact. On copies of the tree at other widths (signoff extract and signoff sim)
+    # it put about 57 ohm there at 10.4 and 10.6 um, and 208 ohm again at 7.2, 10.0 and 10.8 um, and we
+    # have not found what picks one or the other. The margin holds the hand's largest shortfall (10 mV)
+    # and the larger excess (16 mV).
     variable droop_margin 0.026
     variable ron_ratio_low 0.97
     variable ron_ratio_high 1.25
