@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschem
 JOBS ?= 2
 BUILD := build
 
-.PHONY: all views layouts schematics benches lefs signoff schematic-gate test tests characterise update-lef extracted sizing mux-sizing constants clean
+.PHONY: all views layouts schematics benches lefs signoff schematic-gate test tests characterise update-lef extracted sizing mux-sizing sense-sizing constants clean
 
 # Sign-off runs first, then what reads them; a failing run does not stop the datasheet from recording it
 all: views
@@ -115,6 +115,10 @@ sizing:
 # Read pfet of the column mux from the droop; `make mux-sizing WRITE=--write` rewrites mux(read_w)
 mux-sizing:
 	tclsh cells/column_mux/sizing.tcl $(WRITE)
+
+# Data-line budget of the sense amplifier from the droop, by hand
+sense-sizing:
+	tclsh cells/sense_amp/sizing.tcl
 
 # Device constants of the kit's models, measured once and committed as test cases
 constants:

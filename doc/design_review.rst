@@ -101,7 +101,7 @@ Findings
      - A mux sized by ``mux_ron`` alone (2.6/0.2 um ``pfet_01v8``) drops 315 to 460 mV at the cell's read current with an ideal amplifier behind it, against 300 mV of droop.
      - high
      - The mux pfet and the amplifier's load are sized together from the droop at the cell's largest read current, L stays at 0.2 um or more, and ``sense_droop`` is measured with the bitcell's read stack pulling 25 fF through one extracted mux gate.
-     - The mux's half is built. ``cells/column_mux/sizing.tcl`` (``make mux-sizing``) solves the bitline level at which the transmission gate carries the cell's read current from a data line held at VDD, by hand equations on the device constants and with the contact cuts of each finger, at every point of ``sense_droop``, and gives the mux 150 mV of the 300 mV. Its least read pfet is 10.3 um at L 0.2 um (two fingers), with a hand droop of 122.7 mV at sf, 1.4 V, -40 C, where the pfet is weakest and the cell current largest (108 uA), and a margin of 26 mV for the hand's error and the extraction. The bench ``mux_droop`` in ``signoff/periphery.toml`` draws the read stack beside one extracted ``column_mux`` gate and holds the mux's share in our own row ``mux_droop``: in ``signoff run signoff/periphery.toml`` of ``.ci/run`` on a clean clone of commit 3d23005 it read 123.6 mV at sf, 1.4 V, -40 C after extraction (112.7 mV on the schematic), and ``mux_droop_hand_ratio`` held it to the sizing script's figure at 1.007. ``mux_ron`` read 3.07 kohm at ss, 1.4 V, 125 C (the nfet's end of the line) and ``mux_leakage`` 6.1 nA at fs, 1.95 V, 125 C. The amplifier's half, ``sense_droop`` through the mux into the amplifier, comes with the sense amplifier (``periphery:spec:sense_droop*`` and ``part:sizing/sense_amp`` in ``signoff/pending``).
+     - The mux's half is built. ``cells/column_mux/sizing.tcl`` (``make mux-sizing``) solves the bitline level at which the transmission gate carries the cell's read current from a data line held at VDD, by hand equations on the device constants and with the contact cuts of each finger, at every point of ``sense_droop``, and gives the mux 150 mV of the 300 mV. Its least read pfet is 10.3 um at L 0.2 um (two fingers), with a hand droop of 122.7 mV at sf, 1.4 V, -40 C, where the pfet is weakest and the cell current largest (108 uA), and a margin of 26 mV for the hand's error and the extraction. The bench ``mux_droop`` in ``signoff/periphery.toml`` draws the read stack beside one extracted ``column_mux`` gate and holds the mux's share in our own row ``mux_droop``: in ``signoff run signoff/periphery.toml`` of ``.ci/run`` on a clean clone of commit 3d23005 it read 123.6 mV at sf, 1.4 V, -40 C after extraction (112.7 mV on the schematic), and ``mux_droop_hand_ratio`` held it to the sizing script's figure at 1.007. ``mux_ron`` read 3.07 kohm at ss, 1.4 V, 125 C (the nfet's end of the line) and ``mux_leakage`` 6.1 nA at fs, 1.95 V, 125 C. The amplifier's half, ``sense_droop`` through the mux into the amplifier, comes with the sense amplifier (``periphery:spec:sense_droop*`` and ``part:sizing/sense_amp`` in ``signoff/pending``). The amplifier's data-line budget is worked by hand in ``cells/sense_amp/sizing.tcl`` (``tests/test_sense_amp_sizing.tcl``): the data line may sit at most 77.7 mV below VDD at sf, 1.4 V, -40 C, and a passive load meets every point only at 639 ohm or less. *Sense amplifier topology study* (``doc/sense_amp_study.rst``) checks the budget in ngspice and records fifteen amplifiers tried against it; the best, with output offset storage, meets ``sense_droop`` and ``sense_delay`` and reads 1 of 80 wrong at 125 C in ``sense_mismatch``'s 40 samples when it starts from rest.
    * - R18
      - Cutting the equalizer's gate from PREB leaves it floating, and with the pattern bench's 1e12 ohm shunt the faulted precharge is faster than the clean one (0.74 against 0.83 ns).
      - medium
@@ -124,6 +124,8 @@ Later findings
 --------------
 
 The pull-down that the sizing script first chose (0.50 um, cell ratio 1.19) met every read SNM limit but put the stored 0 at up to 0.21 VDD during a read at ff, 125 C. The DC benches refuse any state whose two nodes are less than 0.8 VDD apart, so the write-trip and read-current benches rejected states that the cell really holds. The sizing script now also keeps that split with 0.02 VDD to spare, which sets the pull-down at 0.65 um (cell ratio 1.55).
+
+The sense amplifier's topology study (*Sense amplifier topology study*) found five things that the bank plan did not foresee. First, at sf, 1.4 V, -40 C the mux's share and the data line's share of the droop do not add, because the mux pfet works close to its threshold: in ngspice the data line may sit only about 70 mV below VDD, against 77.7 mV by hand. Second, a feedback load cannot hold the data line, since the cell pulls about 50 fF of bitline and data line down 300 mV in about 60 ps, so the load must be passive. The hand's bound of 639 ohm for it is too loose: a ``pfet_01v8`` load of 8/0.15 um, 638 ohm at tt, is 763 ohm at sf, 1.4 V, -40 C and lets the bitline fall 458.5 mV, and the widest load that holds ``sense_droop`` with the drawn mux, 10 to 12 um, gives 4.3 to 5.1 mV for 10 uA. A 30 um read pfet would let a 5.5 um load hold the droop and double the signal, but needs an n-tap row inside the mux cell, because a 24 um read pfet fails LU.3. Third, a continuous preamplifier cannot make up for so small a signal, because its own offset reaches the latch at its full gain while the signal has only the 0.5 ns to the strobe; the best such prototype with a load that holds the droop reads 3 and 11 of 80 wrong at tt, 1.4 V, -40 and 125 C. Storing the preamplifier's output offset on two capacitors while PREB is low does make it enough: two resistive stages, the capacitors and a StrongARM latch read no wrong of 80 with a 12 um load, in 0.879 ns at worst, with the stages biased all the time (0.38 to 1.64 mA an amplifier), though that count takes an undecided latch as a right read when the read ends low. Fourth, started from rest when PREB falls, such stages only partly settle within its 1 ns and leave 10.8 and 5.8 mV rms of offset at the latch against at least 61.8 and 29.1 mV; with an output stage that holds DOUT, so that both senses are counted strictly, the best reads 1 of 80 wrong at 125 C over seeds 1 to 40 and none over seeds 41 to 80, in 0.909 ns at worst, and its bias reference draws 31 to 118 uA at rest. Fifth, that design takes PREB and a strobe for its latch, and the bank's port table has no strobe, although the architecture allows a latch timed from the far column.
 
 The first leakage bench checked only that Q and QB were 0.8 VDD apart, not which node was high. Without its nodesets both of its operating points landed in the same state on the extracted netlist, and the bench reported one state twice. It now checks the stored side, so each state must hold the way it was asked.
 

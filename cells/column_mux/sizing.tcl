@@ -207,22 +207,25 @@ proc mux_sizing::conduct {device vgs vds vsb} {
     return [sizing::current $device $vgs $vds $vsb]
 }
 
-# Current from a data line at VDD into a selected bitline at vbl, each device through its contacts
-# (series, ohm), which stand on the bitline side: the pfet's gate is at 0 and its bulk at VDD, the
-# nfet's gate at VDD and its bulk at VSS
-proc mux_sizing::gate_current {gate vdd vbl {series {0.0 0.0}}} {
+# Current from a data line at VDD (or at the level line, V) into a selected bitline at vbl, each
+# device through its contacts (series, ohm), which stand on the bitline side: the pfet's gate is at 0
+# and its bulk at VDD, the nfet's gate at VDD and its bulk at VSS
+proc mux_sizing::gate_current {gate vdd vbl {series {0.0 0.0}} {line ""}} {
     lassign $gate pfet nfet
     lassign $series pfet_series nfet_series
+    if {$line eq ""} {
+        set line $vdd
+    }
     set total 0.0
     foreach device [list $pfet $nfet] resistance [list $pfet_series $nfet_series] kind {p n} {
         set low 0.0
-        set high [expr {$kind eq "p" ? [conduct $device $vdd [expr {$vdd - $vbl}] 0.0] : [conduct $device [expr {$vdd - $vbl}] [expr {$vdd - $vbl}] $vbl]}]
+        set high [expr {$line <= $vbl ? 0.0 : ($kind eq "p" ? [conduct $device $line [expr {$line - $vbl}] [expr {$vdd - $line}]] : [conduct $device [expr {$vdd - $vbl}] [expr {$line - $vbl}] $vbl])}]
         if {$resistance > 0} {
             for {set i 0} {$i < 40} {incr i} {
                 set current [expr {0.5 * ($low + $high)}]
                 set inner [expr {$vbl + $current * $resistance}]
-                set drop [expr {$vdd - $inner}]
-                set carried [expr {$drop <= 0 ? 0.0 : ($kind eq "p" ? [conduct $device $vdd $drop 0.0] : [conduct $device $drop $drop $inner])}]
+                set drop [expr {$line - $inner}]
+                set carried [expr {$drop <= 0 ? 0.0 : ($kind eq "p" ? [conduct $device $line $drop [expr {$vdd - $line}]] : [conduct $device [expr {$vdd - $inner}] $drop $inner])}]
                 if {$carried > $current} {
                     set low $current
                 } else {
@@ -248,16 +251,23 @@ proc mux_sizing::cell_current {corner vdd celsius vbl} {
     return [sizing::current [lindex $half 2] [expr {$vdd - $q}] [expr {$vbl - $q}] $q]
 }
 
-# Bitline level (V) where the cell's current equals the gate's from a data line held at VDD
-proc mux_sizing::bitline {corner vdd celsius read_w write_w {read_l ""} {write_l ""}} {
+# Bitline level (V) where the cell's current equals the gate's from a data line held at VDD, or at
+# the level line (V) where the sense amplifier holds it
+proc mux_sizing::bitline {corner vdd celsius read_w write_w {read_l ""} {write_l ""} {line ""}} {
     set celsius [check_point $corner $vdd $celsius]
+    if {$line eq ""} {
+        set line $vdd
+    }
+    if {![string is double -strict $line] || $line <= 0 || $line > $vdd} {
+        error "the data-line level '$line' V is not above 0 and at most $vdd V"
+    }
     set gate [gate $corner $celsius $read_w $write_w $read_l $write_l]
     set series [list [series pfet_01v8 $read_w] [series nfet_01v8 $write_w]]
     set low 0.0
-    set high $vdd
+    set high $line
     for {set i 0} {$i < 40} {incr i} {
         set vbl [expr {0.5 * ($low + $high)}]
-        if {[gate_current $gate $vdd $vbl $series] > [cell_current $corner $vdd $celsius $vbl]} {
+        if {[gate_current $gate $vdd $vbl $series $line] > [cell_current $corner $vdd $celsius $vbl]} {
             set low $vbl
         } else {
             set high $vbl
@@ -266,8 +276,8 @@ proc mux_sizing::bitline {corner vdd celsius read_w write_w {read_l ""} {write_l
     return [expr {0.5 * ($low + $high)}]
 }
 
-proc mux_sizing::droop {corner vdd celsius read_w write_w {read_l ""} {write_l ""}} {
-    return [expr {$vdd - [bitline $corner $vdd $celsius $read_w $write_w $read_l $write_l]}]
+proc mux_sizing::droop {corner vdd celsius read_w write_w {read_l ""} {write_l ""} {line ""}} {
+    return [expr {$vdd - [bitline $corner $vdd $celsius $read_w $write_w $read_l $write_l $line]}]
 }
 
 # Small-signal resistance (ohm) of a selected gate with both its ends at the line level

@@ -1,0 +1,66 @@
+* Study deck: flipped-voltage-follower data-line load with its gate node preset while SAE is low, copies into nfet diodes, cross-coupled inverters strobed by sal
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice CORNER
+.temp TEMP
+.param vdd=VDD isig=10u
+.include fparams.sp
+vdd vdd 0 {vdd}
+vsae sae 0 pwl(0 0 TSAE 0 {TSAE+20p} {vdd})
+xsei saeb sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xsein saeb sae 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+.subckt half dl y vb sae saeb yr vdd a
+xl dl y vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wl} l=0.35
+xc y vb dl vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={lc}
+xs y sae 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l={ls}
+xtn y saeb yr 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xtp y sae yr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xm a y vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wm} l={lm}
+.ends
+xr vb vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wr} l={lc}
+xrs vb vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l={ls}
+* y preset: replica of the load at a fraction of its width, always on
+xry yr yr vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wry} l=0.35
+xrys yr vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l={lry}
+xa dl y vb sae saeb yr vdd a half
+xb dlb yb vb sae saeb yr vdd b half
+xeq y sae yb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+xq1 y vdd yb 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xq2 yb vdd y 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* copies into nfet diodes; a cross-coupled inverter pair on a/b regenerates when sal rises
+xda a a g 0 sky130_fd_pr__nfet_01v8 w={wn} l={lnn}
+xdb b b g 0 sky130_fd_pr__nfet_01v8 w={wn} l={lnn}
+xdg g salb 0 0 sky130_fd_pr__nfet_01v8 w={wg} l=0.15
+vsal sal 0 pwl(0 0 TSAL 0 {TSAL+20p} {vdd} 5.1n {vdd} 5.12n 0)
+xsi salb sal vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xsin salb sal 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+xlp1 a b h vdd sky130_fd_pr__pfet_01v8 w={wlp} l={llp}
+xlp2 b a h vdd sky130_fd_pr__pfet_01v8 w={wlp} l={llp}
+xln1 a b f 0 sky130_fd_pr__nfet_01v8 w={wln} l={lln}
+xln2 b a f 0 sky130_fd_pr__nfet_01v8 w={wln} l={lln}
+xhead h salb vdd vdd sky130_fd_pr__pfet_01v8 w={wh} l=0.15
+xfoot f sal 0 0 sky130_fd_pr__nfet_01v8 w={wf} l=0.15
+xi2p dout a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xi2n dout a 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+cout dout 0 5f
+cdl dl 0 25f
+cdlb dlb 0 25f
+idl dl 0 pwl(0 0 3n 0 3.02n {SA*isig} 5n {SA*isig} 5.02n 0)
+idlb dlb 0 pwl(0 0 3n 0 3.02n {SB*isig} 5n {SB*isig} 5.02n 0)
+.control
+set num_threads=1
+tran 2p 7n
+let half=vdd/2
+meas tran dl0 find v(dl) at=2.98n
+meas tran y0 find v(y) at=2.98n
+meas tran vb0 find v(vb) at=2.98n
+meas tran a0 find v(a) at=2.98n
+meas tran b0 find v(b) at=2.98n
+meas tran d0 find v(dout) at=2.98n
+meas tran ddl find v(dl) at=4.9n
+meas tran y1 find v(y) at=4.9n
+meas tran yb1 find v(yb) at=4.9n
+meas tran d1 find v(dout) at=4.9n
+meas tran tc when v(dout)=$&half cross=LAST from=2.98n to=5n
+meas tran itot avg i(vdd) from=2.5n to=2.98n
+wrdata WAVE v(dl) v(dlb) v(y) v(yb) v(a) v(b) v(h) v(dout)
+.endc
+.end

@@ -30,6 +30,7 @@ Other targets:
 | `make crossings` | runs each block's shortest bench past the sign-off grid, outside CI, and writes the tables of `doc/corner_crossings.rst` |
 | `make sizing` | prints the hand-equation sizing of the bitcell; `make sizing WRITE=--write` writes the sizes into `cells/bitcell_dvt/params.tcl` |
 | `make mux-sizing` | prints the hand-equation sizing of the column mux's read pfet from the read droop; `WRITE=--write` writes its width into `cells/column_mux/params.tcl` |
+| `make sense-sizing` | prints the sense amplifier's data-line budget at each point of `sense_droop` and the passive load that meets it, by hand equations (the amplifier's topology study is in `doc/sense_amp_study.rst`) |
 | `make constants` | measures the device constants that the sizings use again from the kit's models |
 | `make update-lef` | copies freshly built LEF views over the committed ones in `lef/` after a layout change |
 
