@@ -116,14 +116,15 @@ sizing:
 mux-sizing:
 	tclsh cells/column_mux/sizing.tcl $(WRITE)
 
-# Data-line budget of the sense amplifier from the droop, by hand
 sense-sizing:
-	tclsh cells/sense_amp/sizing.tcl
+	tclsh cells/sense_amp/sizing.tcl $(WRITE)
 
 # Device constants of the kit's models, measured once and committed as test cases
 constants:
 	tclsh cells/bitcell_dvt/device_constants.tcl -o tests/cases/device_constants.tcl
 	tclsh cells/bitcell_dvt/device_constants.tcl -deck cells/column_mux/device_constants.sp -params cells/column_mux/params.tcl -ioff 1 -o tests/cases/column_mux_constants.tcl
+	tclsh cells/bitcell_dvt/device_constants.tcl -deck cells/sense_amp/device_constants.sp -params cells/sense_amp/params.tcl -o tests/cases/sense_amp_constants.tcl
+	tclsh cells/bitcell_dvt/device_constants.tcl -deck cells/sense_amp/device_constants_lvt.sp -params cells/sense_amp/params.tcl -corners "tt ss sf" -o tests/cases/sense_amp_lvt_constants.tcl
 
 # Flat extracted netlists, as signoff simulates them
 extracted: $(BUILD)/extracted/bitcell_dvt.spice
@@ -377,6 +378,43 @@ $(MUX_CELL_BENCHES:%=$(BUILD)/benches/%_full.spice): $(BUILD)/benches/%_full.spi
 
 $(MUX_CELL_BENCHES:%=$(BUILD)/benches/%.spice): $(BUILD)/benches/%.spice: benches/%.sch $(MUX_SOURCES) $(CELL_SOURCES) $(BITCELL_PARAMS)
 	@$(call NETLIST,source $(MUX_PARAMS); source $(BITCELL_PARAMS); set bench_form ci,$(MUX_SUBCKT))
+
+# ---- sense amplifier: one a mux group, and the comparison variant without quenchers (schematic only)
+
+SENSE_PARAMS ?= cells/sense_amp/params.tcl
+SENSE_SUBCKT := ^\.subckt sense_amp DL DLB PREB SAE STB DOUT VDD VSS$$
+SENSE_NOQ_SUBCKT := ^\.subckt sense_amp_noq DL DLB PREB SAE STB DOUT VDD VSS$$
+SENSE_SOURCES := cells/sense_amp/sense_amp.sch cells/sense_amp/sense_amp.sym cells/sense_amp/sense_amp_noq.sch cells/sense_amp/sense_amp_noq.sym $(SENSE_PARAMS)
+
+layouts: $(BUILD)/gds/sense_amp.gds
+schematics: $(BUILD)/schematic/sense_amp.spice $(BUILD)/schematic/sense_amp_noq.spice
+lefs: $(BUILD)/lef/sense_amp.lef
+
+$(BUILD)/gds/sense_amp.gds: cells/sense_amp/layout.tcl $(SENSE_PARAMS) $(BUILD)/mag/column_mux_frame.tcl $(PRIMITIVES)
+	$(call RUN_MAGIC,cells/sense_amp/layout.tcl,layout_sense_amp,BUILD=$(BUILD) PARAMS=$(SENSE_PARAMS))
+
+$(BUILD)/schematic/sense_amp.spice: cells/sense_amp/sense_amp.sch cells/sense_amp/sense_amp.sym $(SENSE_PARAMS)
+	@$(call NETLIST,set top_is_subckt 1; source $(SENSE_PARAMS),$(SENSE_SUBCKT))
+
+$(BUILD)/schematic/sense_amp_noq.spice: cells/sense_amp/sense_amp_noq.sch cells/sense_amp/sense_amp_noq.sym $(SENSE_PARAMS)
+	@$(call NETLIST,set top_is_subckt 1; source $(SENSE_PARAMS),$(SENSE_NOQ_SUBCKT))
+
+$(BUILD)/lef/sense_amp.lef: $(BUILD)/gds/sense_amp.gds tools/lef.tcl
+	$(call RUN_MAGIC,tools/lef.tcl,lef_sense_amp,BUILD=$(BUILD) CELL=sense_amp CLASS=BLOCK)
+
+
+# ---- sense amplifier benches: CI and full forms. The sense bench draws the mux and the bitcell's read
+# stack too, and the quench bench the variant without quenchers.
+
+SENSE_BENCHES := sense sense_mc quench
+
+benches: $(foreach bench,$(SENSE_BENCHES),$(BUILD)/benches/$(bench).spice $(BUILD)/benches/$(bench)_full.spice)
+
+$(SENSE_BENCHES:%=$(BUILD)/benches/%_full.spice): $(BUILD)/benches/%_full.spice: benches/%.sch $(SENSE_SOURCES) $(MUX_SOURCES) $(CELL_SOURCES) $(BITCELL_PARAMS)
+	@$(call NETLIST,source $(SENSE_PARAMS); source $(MUX_PARAMS); source $(BITCELL_PARAMS); set bench_form full,$(SENSE_SUBCKT))
+
+$(SENSE_BENCHES:%=$(BUILD)/benches/%.spice): $(BUILD)/benches/%.spice: benches/%.sch $(SENSE_SOURCES) $(MUX_SOURCES) $(CELL_SOURCES) $(BITCELL_PARAMS)
+	@$(call NETLIST,source $(SENSE_PARAMS); source $(MUX_PARAMS); source $(BITCELL_PARAMS); set bench_form ci,$(SENSE_SUBCKT))
 
 # ---- sign-off
 

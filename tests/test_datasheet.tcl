@@ -447,6 +447,104 @@ case_error "a garbled report.json fails" {is not JSON} {
     datasheet::read_report [file join $scratch garbled_run]
 }
 
+# Quench table
+
+# post.log of one quench point: supply currents in uA without and with the quenchers
+proc write_quench {folder saving noq quenched} {
+    file mkdir $folder
+    set lines [list "turns = 0" "saving_pct = $saving" "charge_ratio = 1.0" "charge_noq_ratio = 1.0" "turns_difference = 0"]
+    foreach part {avg min max} value $quenched {
+        lappend lines "supply_${part}_ua = $value"
+    }
+    foreach part {avg min max} value $noq {
+        lappend lines "supply_noq_${part}_ua = $value"
+    }
+    lappend lines "quencher charge 1.000 fC, without quenchers 1.000 fC"
+    write_text [file join $folder post.log] "[join $lines \n]\n"
+}
+
+# Four quench points with their savings in table order; returns them last first, point and saving
+proc quench_run {run savings} {
+    set points {}
+    foreach where {{tt temp=-40 vdd=1.4} {tt temp=-40 vdd=1.95} {tt temp=125 vdd=1.95} {sf temp=-40 vdd=1.4}} saving $savings {
+        write_quench [file join $run spec quench [string map {" " _ = _} $where]] $saving {812.4 805.0 830.9} {790.2 785.1 801.7}
+        set points [linsert $points 0 $where $saving]
+    }
+    return $points
+}
+
+proc quench_rows {table} {
+    set lines [split $table \n]
+    return [lmap line [lrange $lines 5 end-1] {regexp -all -inline {\S+} $line}]
+}
+
+set quench_config [dict replace $periphery benches [concat [dict get $periphery benches] quench]]
+
+case "the quench table is left out while its row is not built" {
+    expect {[datasheet::quench_section [file join $scratch no_quench] $periphery [dict create]] eq ""}
+}
+
+case "the quench rows follow the corner order, then temperature, then supply" {
+    set run [file join $scratch quench order]
+    set points [quench_run $run {2.0 3.5 1.25 4.0}]
+    set found [datasheet::quench_section $run $quench_config [dict create quench_saving $points]]
+    set keys [lmap line [quench_rows [dict get $found table]] {lrange $line 0 2}]
+    expect {$keys eq {{tt -40 1.4} {tt -40 1.95} {tt 125 1.95} {sf -40 1.4}}} "the rows in order, got $keys"
+}
+
+case "the quench power is the supply current times the point's supply" {
+    set run [file join $scratch quench power]
+    set points [quench_run $run {2.0 3.5 1.25 4.0}]
+    set found [datasheet::quench_section $run $quench_config [dict create quench_saving $points]]
+    set line [lindex [quench_rows [dict get $found table]] 1]
+    # 812.4 uA x 1.95 V = 1584.18 uW and 790.2 uA x 1.95 V = 1540.89 uW
+    expect {$line eq {tt -40 1.95 1584.2 1569.8 1620.3 1540.9 1530.9 1563.3 3.5}} "the tt -40 C 1.95 V row, got '$line'"
+    set paper [quench_rows [dict get $found paper]]
+    expect {[lindex $paper 1] eq {SS 75 2.2 35.84 0.803 209 35.33 0.803 214 1.42}} "the paper's SS row, got '[lindex $paper 1]'"
+}
+
+foreach {name savings where} {
+    "the least quench saving is found among the middle rows, in both orders" {2.0 3.5 1.25 4.0} {tt temp=125 vdd=1.95}
+    "the least quench saving is found in the last row, in both orders" {2.0 3.5 1.25 -0.5} {sf temp=-40 vdd=1.4}
+} {
+    case $name [list apply {{savings where} {
+        set run [file join $::scratch quench least]
+        file delete -force $run
+        set points [quench_run $run $savings]
+        set forward [datasheet::quench_section $run $::quench_config [dict create quench_saving $points]]
+        set reversed {}
+        foreach {point saving} $points {
+            set reversed [linsert $reversed 0 $point $saving]
+        }
+        set backward [datasheet::quench_section $run $::quench_config [dict create quench_saving $reversed]]
+        expect {$forward eq $backward} "the same section in both orders"
+        expect {[lindex [dict get $forward least] 1] eq $where} "the least at $where, got '[dict get $forward least]'"
+        expect {[lindex [dict get $forward least] 0] == [tcl::mathfunc::min {*}$savings]}
+    }} $savings $where]
+}
+
+case_error "a missing quench post.log fails" {post log of quench .*tt_temp_125_vdd_1.95/post.log cannot be read} {
+    set run [file join $scratch quench missing_log]
+    set points [quench_run $run {2.0 3.5 1.25 4.0}]
+    file delete [file join $run spec quench tt_temp_125_vdd_1.95 post.log]
+    datasheet::quench_section $run $quench_config [dict create quench_saving $points]
+}
+
+case_error "a quench post.log without supply_max_ua fails" {sf_temp_-40_vdd_1.4/post.log does not give supply_max_ua once as a number} {
+    set run [file join $scratch quench missing_line]
+    set points [quench_run $run {2.0 3.5 1.25 4.0}]
+    set path [file join $run spec quench sf_temp_-40_vdd_1.4 post.log]
+    write_text $path [regsub -line {^supply_max_ua = .*\n} [read_text $path] ""]
+    datasheet::quench_section $run $quench_config [dict create quench_saving $points]
+}
+
+case_error "a quench saving other than values.csv's fails" {gives a saving of 4.0 %, values.csv 4.5 %} {
+    set run [file join $scratch quench other_saving]
+    set points [quench_run $run {2.0 3.5 1.25 4.0}]
+    dict set points {sf temp=-40 vdd=1.4} 4.5
+    datasheet::quench_section $run $quench_config [dict create quench_saving $points]
+}
+
 # Whole datasheet on synthetic runs
 
 set build [file join $scratch build]
@@ -719,6 +817,49 @@ case "a LEF size other than signoff's fails" {
     with_changed $path "MACRO array_4x4\n  SIZE 8.000 BY 12.500 ;\nEND array_4x4\n" {
         expect_refused $::build {gives 8.000 by 12.500 um, report.json of array '8.0 by 12.0 um'}
     }
+}
+
+case "a built quench bench puts the quench table after the gain table" {
+    set quench_tree [file join $scratch quench_tree]
+    file delete -force $quench_tree
+    file copy $tree $quench_tree
+    set toml [file join $quench_tree signoff periphery.toml]
+    write_text $toml "[read_text $toml]\n\[\[bench\]\]\nname = \"quench\"\ndeck = \"build/benches/quench.spice\"\n"
+    set run [file join $build signoff periphery]
+    set savings {{tt temp=-40 vdd=1.4} 2.5 {tt temp=-40 vdd=1.95} 1.75 {ss temp=-40 vdd=1.4} 3.0 {ss temp=-40 vdd=1.95} 2.25}
+    set lines {}
+    set schematic {}
+    foreach {where saving} $savings {
+        write_quench [file join $run spec quench [string map {" " _ = _} $where]] $saving {812.4 805.0 830.9} {790.2 785.1 801.7}
+        lappend lines "quench_saving,$where,$saving,%,layout"
+        lappend schematic "quench_saving,$where,$saving,%,schematic"
+    }
+    set values [file join $run spec values.csv]
+    set schematic_values [file join $build signoff periphery_schematic spec values.csv]
+    set report [file join $run report.json]
+    set quenched [file join $scratch quench_doc datasheet.rst]
+    with_changed $values "[read_text $values][join $lines \n]\n" {
+        with_changed $schematic_values "[read_text $schematic_values][join $schematic \n]\n" {
+            with_changed $report [string map {"\"spec.precharge_ns\": 0.91" "\"spec.precharge_ns\": 0.91, \"spec.quench_saving\": 1.75"} [read_text $report]] {
+                lassign [run_in_root tclsh tools/datasheet.tcl -build $::build -tree $quench_tree -out $quenched -peer $::peer] code output
+            }
+        }
+    }
+    file delete -force [file join $run spec quench]
+    expect {$code == 0} "exit 0, got $code: $output"
+    set text [read_text $quenched]
+    set gain [string first "\nRead-current gain over the standard-Vt twin\n" $text]
+    set quench [string first "\nQuenchers\n" $text]
+    set mismatch [string first "\nRead SNM under mismatch\n" $text]
+    expect {$gain >= 0 && $gain < $quench && $quench < $mismatch} "the quench section between the gain and the mismatch, got $gain $quench $mismatch"
+    expect {[regexp -line {^tt +-40 +1.95 +1584.2 +1569.8 +1620.3 +1540.9 +1530.9 +1563.3 +1.75$} $text]} "the tt -40 C 1.95 V row"
+    expect {[string first "The least reduction is 1.75 % at tt, -40 °C, 1.95 V." $text] >= 0} "the least reduction"
+    expect {[regexp -line {^TT +25 +2.5 +73.76 +1.710 +11496 +1.06 +1.710 +304 +17.22$} $text]} "the paper's TT row"
+    set check {import sys, docutils.core
+docutils.core.publish_doctree(open(sys.argv[1], encoding="utf-8").read(),
+    settings_overrides={"halt_level": 2, "report_level": 2})}
+    lassign [run_in_root python3 -c $check $quenched] code output
+    expect {$code == 0} "docutils reads it without a warning, got $code: $output"
 }
 
 file delete -force $scratch

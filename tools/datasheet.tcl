@@ -784,6 +784,78 @@ proc datasheet::gain_section {values_path} {
     return [dict create table [table $header $rows $spans] least $least supplies $supplies]
 }
 
+# Quench bench in the manner of table 3 of the dual-threshold paper: supply power with and without
+# quenchers at every point of the saving row, from each run's post.log. Returns "" while the row is
+# not built.
+proc datasheet::quench_section {run config values} {
+    variable corner_order
+    variable printed
+    set row ""
+    foreach candidate [dict get $config rows] {
+        if {[dict get $candidate figure] eq "quench.saving_pct"} {
+            set row $candidate
+        }
+    }
+    if {$row eq ""} {
+        error "signoff/[dict get $config name].toml has no row of quench.saving_pct"
+    }
+    if {![built_row $config $row]} {
+        return ""
+    }
+
+    # points in corner, temperature and supply order
+    set points {}
+    dict for {where saving} [dict get $values [dict get $row name]] {
+        if {![regexp {^(\w+) temp=(-?[0-9.]+) vdd=([0-9.]+)$} $where -> corner celsius vdd]
+            && ![regexp {^(\w+) vdd=([0-9.]+) temp=(-?[0-9.]+)$} $where -> corner vdd celsius]} {
+            error "the quench point '$where' does not give a corner, a temperature and a supply"
+        }
+        if {$corner ni $corner_order} {
+            error "the quench point '$where' is at the corner $corner, which is not one of $corner_order"
+        }
+        lappend points [list [lsearch $corner_order $corner] $celsius $vdd $corner $where $saving]
+    }
+    set points [lsort -integer -index 0 [lsort -real -index 1 [lsort -real -index 2 $points]]]
+
+    set names {saving_pct supply_noq_avg_ua supply_noq_min_ua supply_noq_max_ua supply_avg_ua supply_min_ua supply_max_ua}
+    set rows {}
+    set least {}
+    foreach point $points {
+        lassign $point -> celsius vdd corner where saving
+        set path [file join [run_folder $run quench $where] post.log]
+        set text [slurp $path "post log of quench"]
+        set figures [dict create]
+        foreach name $names {
+            set found [regexp -all -inline -line "^$name = (\\S+)\$" $text]
+            if {[llength $found] != 2 || ![finite [lindex $found 1]]} {
+                error "$path does not give $name once as a number"
+            }
+            dict set figures $name [lindex $found 1]
+        }
+        if {abs([dict get $figures saving_pct] - $saving) > $printed} {
+            error "$path gives a saving of [dict get $figures saving_pct] %, values.csv $saving %"
+        }
+        set line [list $corner [show $celsius] [show $vdd]]
+        foreach name [lrange $names 1 end] {
+            lappend line [show [expr {[dict get $figures $name] * $vdd}]]
+        }
+        lappend line [show [dict get $figures saving_pct]]
+        lappend rows $line
+        if {$least eq "" || [dict get $figures saving_pct] < [lindex $least 0]} {
+            set least [list [dict get $figures saving_pct] $where]
+        }
+    }
+
+    set header {Corner °C "VDD (V)" avg min max avg min max "Reduction %"}
+    set paper {
+        {TT 25 2.5 73.76 1.710 11496 1.06 1.710 304 17.22}
+        {SS 75 2.2 35.84 0.803 209 35.33 0.803 214 1.42}
+    }
+    return [dict create least $least \
+        table [table $header $rows {{Point 3} {"No quenchers (uW)" 3} {"+ Quenchers (uW)" 3} {"" 1}}] \
+        paper [table $header $paper {{Point 3} {"No quenchers (mW)" 3} {"+ Quenchers (mW)" 3} {"" 1}}]]
+}
+
 # Mismatch: the statistics of values.csv, checked against the sample runs' own figures
 proc datasheet::mismatch_section {run config values_path report} {
     set statistics [mismatch::read $values_path]
@@ -1214,6 +1286,7 @@ proc datasheet::write_all {build tree out peer plots scratch configs reports run
     plots::layout [file join $scratch bitcell_layout.png] [file join $build gds $cell.gds] $cell $lyp {*}$frame
 
     set gain [gain_section [file join $bitcell_run spec values.csv]]
+    set quench [quench_section [file join $build signoff periphery] [lindex $configs 2] [dict get $values periphery]]
     set array_run [file join $build signoff array]
     set patterns [pattern_section $tree $array_run $array [dict get $values array]]
     set delays [wl_delay_section $array_run $array [dict get $values array]]
@@ -1251,6 +1324,26 @@ bench is not drawn yet has no value and is listed as not built."
 table 2 of *6-T SRAM Using Dual Threshold Voltage Transistors and Low-Power Quenchers* (section 2.2). The lowest gain is\
 [format %.1f $least_gain] % at [point_text "$least_corner temp=$least_celsius vdd=$least_vdd"]."
     lappend text "" [dict get $gain table]
+
+    if {$quench ne ""} {
+        lassign [dict get $quench least] least_saving least_where
+        lappend text "" [heading Quenchers -] ""
+        lappend text "The quench bench holds ``sense_amp`` in the oscillation case, where the input current has stopped while SAE is\
+still high, and takes the current drawn from VDD over the next 2 ns. The variant without quenchers (``sense_amp_noq``) runs\
+beside it in the same deck on its own supply. The table gives the supply power of one amplifier, the current times the\
+point's VDD, laid out as table 3 of *6-T SRAM Using Dual Threshold Voltage Transistors and Low-Power Quenchers* (section 3.5).\
+The run is after extraction for ``sense_amp``, while the variant has no layout and stays on its schematic netlist. The\
+reduction is the supply charge saved over those 2 ns in percent of the variant's charge, as the bench's post script prints it."
+        lappend text "" [dict get $quench table]
+        set least_text "The least reduction is [show $least_saving] % at [point_text $least_where]."
+        if {$least_saving < 0} {
+            append least_text " A negative reduction means that the amplifier with quenchers draws more than the variant."
+        }
+        lappend text "" $least_text
+        lappend text "" "The paper's own figures are given below in mW. They are for a whole SRAM in TSMC 0.25 um with the word\
+line at 200 MHz, so only the reduction column compares with ours."
+        lappend text "" [dict get $quench paper]
+    }
 
     lappend text "" [heading "Read SNM under mismatch" -] ""
     lappend text "[dict get $mismatch samples] mismatch samples with fixed seeds at [point_text [dict get $mismatch where]], after\
