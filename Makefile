@@ -386,12 +386,16 @@ SENSE_SUBCKT := ^\.subckt sense_amp DL DLB PREB SAE STB DOUT VDD VSS$$
 SENSE_NOQ_SUBCKT := ^\.subckt sense_amp_noq DL DLB PREB SAE STB DOUT VDD VSS$$
 SENSE_SOURCES := cells/sense_amp/sense_amp.sch cells/sense_amp/sense_amp.sym cells/sense_amp/sense_amp_noq.sch cells/sense_amp/sense_amp_noq.sym $(SENSE_PARAMS)
 
-layouts: $(BUILD)/gds/sense_amp.gds
+layouts: $(BUILD)/gds/sense_amp.gds $(BUILD)/gds/sense_amp_noq.gds
 schematics: $(BUILD)/schematic/sense_amp.spice $(BUILD)/schematic/sense_amp_noq.spice
 lefs: $(BUILD)/lef/sense_amp.lef
 
 $(BUILD)/gds/sense_amp.gds: cells/sense_amp/layout.tcl $(SENSE_PARAMS) $(BUILD)/mag/column_mux_frame.tcl $(PRIMITIVES)
 	$(call RUN_MAGIC,cells/sense_amp/layout.tcl,layout_sense_amp,BUILD=$(BUILD) PARAMS=$(SENSE_PARAMS))
+
+# The quench bench's comparison cell: the same layout with the quenchers held off
+$(BUILD)/gds/sense_amp_noq.gds: cells/sense_amp/layout.tcl $(SENSE_PARAMS) $(BUILD)/mag/column_mux_frame.tcl $(PRIMITIVES)
+	$(call RUN_MAGIC,cells/sense_amp/layout.tcl,layout_sense_amp_noq,BUILD=$(BUILD) PARAMS=$(SENSE_PARAMS) VARIANT=noq)
 
 $(BUILD)/schematic/sense_amp.spice: cells/sense_amp/sense_amp.sch cells/sense_amp/sense_amp.sym $(SENSE_PARAMS)
 	@$(call NETLIST,set top_is_subckt 1; source $(SENSE_PARAMS),$(SENSE_SUBCKT))

@@ -20,6 +20,8 @@ vn_w1p0_l0p15 drain dn_w1p0_l0p15 0
 xn_w1p0_l0p15 dn_w1p0_l0p15 gate 0 bulk sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
 vn_w4p0_l0p5 drain dn_w4p0_l0p5 0
 xn_w4p0_l0p5 dn_w4p0_l0p5 gate 0 bulk sky130_fd_pr__nfet_01v8 w=4.0 l=0.5
+vn_w4p0_l0p25 drain dn_w4p0_l0p25 0
+xn_w4p0_l0p25 dn_w4p0_l0p25 gate 0 bulk sky130_fd_pr__nfet_01v8 w=4.0 l=0.25
 vn_w2p0_l1p0 drain dn_w2p0_l1p0 0
 xn_w2p0_l1p0 dn_w2p0_l1p0 gate 0 bulk sky130_fd_pr__nfet_01v8 w=2.0 l=1.0
 vnl_w2p0_l0p35 drain dnl_w2p0_l0p35 0

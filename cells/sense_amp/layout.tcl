@@ -1,10 +1,16 @@
 # sense_amp layout: one amplifier on the pitch of a column-mux group (Magic batch)
-#   PARAMS, FRAME and BUILD come from the environment; see the Makefile
+#   PARAMS, FRAME and BUILD come from the environment; see the Makefile. VARIANT=noq draws
+#   sense_amp_noq, the quench bench's comparison cell, with the quenchers' gates on VSS.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root lib primitives device.tcl]
 
-set cell sense_amp
+set variant [expr {[info exists env(VARIANT)] ? $env(VARIANT) : ""}]
+if {$variant ni {"" noq}} {
+    error "unknown VARIANT '$variant'"
+}
+set cell [expr {$variant eq "noq" ? "sense_amp_noq" : "sense_amp"}]
+set quench_gate [expr {$variant eq "noq" ? "VSS" : "VDD"}]
 set build [expr {[info exists env(BUILD)] ? [file normalize $env(BUILD)] : [file join $root build]}]
 set params [expr {[info exists env(PARAMS)] ? $env(PARAMS) : [file join $root cells sense_amp params.tcl]}]
 set frame_file [expr {[info exists env(FRAME)] ? $env(FRAME) : [file join $build mag column_mux_frame.tcl]}]
@@ -359,11 +365,11 @@ set y [expr {$top_edge - [u 0.8]}]
 segment tail nfet_01v8 4 $left [expr {$y - [u 4]}] {
     t1s {nb 1 d1} VSS {nb 1 d1} t1s {nb 1 d1} VSS {nb 1 d1} t1s {en 0.15 d1} t1
 }
-segment quench nfet_01v8 0.42 [after tail] [expr {$y - [u 4]}] {y {VDD 0.15 u1} yb {VDD 0.15 u1} y}
+segment quench nfet_01v8 0.42 [after tail] [expr {$y - [u 4]}] [list y [list $quench_gate 0.15 u1] yb [list $quench_gate 0.15 u1] y]
 foreach index {1 3} {
     li_rail tail $index $vss_top
 }
-set rows [bars {tail quench} [dict create nb [k 6] VDD [u 7.16]]]
+set rows [bars {tail quench} [dict create nb [k 6] $quench_gate [u 7.16]]]
 set tail_gate_y [dict get $rows d1]
 set quench_gate_y [dict get $rows u1]
 strap t1s [expr {$y - [u 1]}] [cx tail 0] [cx tail 4]
@@ -371,7 +377,11 @@ strap t1 [expr {$y - [u 2]}] [cx tail 5] [k 14]
 strap y [expr {[edge quench bottom] + [u 0.21]}] [k 15] [cx quench 2]
 li_run quench 1 [expr {$tail_gate_y - [u 0.13]}]
 strap yb $tail_gate_y [cx quench 1] [k 16]
-strap VDD $quench_gate_y [u 7.16] $vdd_spine
+if {$quench_gate eq "VDD"} {
+    strap VDD $quench_gate_y [u 7.16] $vdd_spine
+} else {
+    strap VSS $quench_gate_y $vss_spine [u 7.16]
+}
 strap nb $tail_gate_y [k 6] [k 6]
 strap en $tail_gate_y [gx tail 4] [k 10]
 
@@ -421,12 +431,38 @@ segment line_loads pfet_01v8 2.4 [after precharge] [expr {$y - [u 2.4]}] {
 set rows [bars {precharge line_loads} [dict create enb [k 11]]]
 set preb_y [dict get $rows u2]
 set enb_gate_y [dict get $rows u1]
-strap DL [expr {$y - [u 0.3]}] [cx precharge 0] [cx line_loads 10]
-strap DLB [expr {$y - [u 0.7]}] [cx precharge 0] [cx line_loads 10]
 shape m1 PREB 0 [expr {$preb_y - $strap_half}] $width [expr {$preb_y + $strap_half}]
 strap enb $enb_gate_y [k 11] [k 11]
-track DL $dl_x [expr {$top_edge - [u 0.16]}] [expr {$y - [u 0.3]}]
-track DLB $dlb_x [expr {$top_edge - [u 0.16]}] [expr {$y - [u 0.7]}]
+
+# The read current of up to 106 uA crosses these lines, so they are drawn as two metal1 combs: DL
+# gathers at the top of the row and DLB at the bottom, with a finger over every drain column.
+set dl_bar [expr {$y - [u 0.25]}]
+set dlb_bar [expr {[edge line_loads bottom] + [u 0.25]}]
+set bar_half [u 0.2]
+set finger_half [u 0.23]
+set dl_end [expr {$dlb_bar + $bar_half + [u 0.14]}]
+set dlb_end [expr {$dl_bar - $bar_half - [u 0.14]}]
+shape m1 DL [expr {[cx precharge 1] - $strap_half}] [expr {$dl_bar - $bar_half}] [expr {[cx line_loads 8] + $finger_half}] [expr {$dl_bar + $bar_half}]
+shape m1 DLB [expr {[cx precharge 2] - $strap_half}] [expr {$dlb_bar - $bar_half}] [expr {[cx line_loads 10] + $finger_half}] [expr {$dlb_bar + $bar_half}]
+foreach index {0 4 8} {
+    shape m1 DL [expr {[cx line_loads $index] - $finger_half}] $dl_end [expr {[cx line_loads $index] + $finger_half}] $dl_bar
+}
+foreach index {2 6 10} {
+    shape m1 DLB [expr {[cx line_loads $index] - $finger_half}] $dlb_bar [expr {[cx line_loads $index] + $finger_half}] $dlb_end
+}
+shape m1 DL [expr {[cx precharge 1] - $strap_half}] [edge precharge bottom] [expr {[cx precharge 1] + $strap_half}] $dl_bar
+shape m1 DLB [expr {[cx precharge 2] - $strap_half}] $dlb_bar [expr {[cx precharge 2] + $strap_half}] $dlb_end
+
+# Both lines come down from the mux on metal2 and metal3 together, 0.54 um wide, with via2 all along
+set line_half [u 0.27]
+foreach x [list $dl_x $dlb_x] net {DL DLB} end [list $dl_bar $dlb_bar] {
+    set upper [expr {$top_edge - [u 0.8]}]
+    shape m2 $net [expr {$x - $line_half}] [expr {$end - $bar_half}] [expr {$x + $line_half}] [expr {$top_edge - [u 0.6]}]
+    track $net $x [expr {$top_edge - [u 0.16]}] $upper
+    set inset [u 0.045]
+    prim::paint_box via2 [expr {$x - $line_half + $inset}] [expr {$end + $bar_half + $inset}] [expr {$x + $line_half - $inset}] [expr {$upper - $inset}]
+    prim::paint_box m3 [expr {$x - $line_half}] [expr {$end + $bar_half}] [expr {$x + $line_half}] $upper
+}
 
 # VDD rail between the two n-well rows
 set vdd_a [expr {[edge line_loads bottom] - [u 0.435]}]
@@ -588,11 +624,13 @@ strap nb $diode_gate_y [k 6] [k 6]
 # Latch: tail, inputs from the capacitors' top plates, and the low-Vt cross-coupled NMOS
 set y [expr {[edge bias_diode bottom] - [u 1.55]}]
 set bottom [expr {$y - [u 4]}]
-segment latch_in nfet_01v8 4 $left $bottom {
-    f {u 0.5 d1} xb {u 0.5 d1} f {ub 0.5 u1} xa {ub 0.5 u1} f {STB 0.15 d1} VSS
+# The inputs start 1 um in from the edge, which keeps MLT's source over the bias row's tap and the
+# cross pair on its tracks
+segment latch_in nfet_01v8 4 [expr {$left + [u 1]}] $bottom {
+    f {u 0.25 d1} xb {u 0.25 d1} f {ub 0.25 u1} xa {ub 0.25 u1} f {STB 0.15 d1} VSS
 }
-segment cross_a nfet_01v8_lvt 2 [after latch_in] $bottom {qa {qb 0.35 d1} xa}
-segment cross_b nfet_01v8_lvt 2 [after cross_a] $bottom {xb {qa 0.35 d1} qb}
+segment cross_a nfet_01v8_lvt 2 [after latch_in] $bottom {qa {qb 0.15 d1} xa}
+segment cross_b nfet_01v8_lvt 2 [after cross_a] $bottom {xb {qa 0.15 d1} qb}
 li_rail latch_in 5 $last_row
 set rows [bars {latch_in cross_a cross_b} [dict create u [k 1] ub [k 4]]]
 set latch_down_y [dict get $rows d1]
@@ -607,6 +645,11 @@ strap qb [expr {$bottom + [u 1.5]}] [k 11] [cx cross_b 1]
 strap STB $latch_down_y [gx latch_in 4] [k 9]
 strap qb $latch_down_y [gx cross_a 0] [k 11]
 strap qa $latch_down_y [gx cross_b 0] [k 15]
+
+# MLT's source reaches the bias capacitor's last VSS row on metal1 as well as on li1, down to just
+# above the xa strap
+set tail_x [cx latch_in 5]
+shape m1 VSS [expr {$tail_x - $strap_half}] [expr {$bottom + [u 1.37]}] [expr {$tail_x + $strap_half}] $last_row
 
 # P-tap of the bias diode row, on the li1 run of MLT's source
 set tap_x [cx latch_in 5]
@@ -642,6 +685,7 @@ li_run reset_q 2 [expr {$qb_jog - [u 0.13]}]
 li_run reset_x 0 [expr {$xa_jog - [u 0.13]}]
 set xb_y [expr {[edge reset_x bottom] + [u 0.21]}]
 strap xb $xb_y [cx reset_x 2] [cx reset_x 2]
+strap xb [expr {[edge cross_a bottom] + [u 0.7]}] [cx reset_x 2] [cx latch_in 1]
 track xb [cx reset_x 2] $xb_y [expr {[edge cross_a bottom] + [u 0.7]}]
 strap xa $xa_jog [cx reset_x 0] [k 8]
 track xa [k 8] $xa_jog [expr {[edge cross_a bottom] + [u 1.1]}]
@@ -651,55 +695,65 @@ set stb_y [expr {$vdd_b - [u 0.53]}]
 shape m1 STB 0 [expr {$stb_y - $strap_half}] $width [expr {$stb_y + $strap_half}]
 
 # Output stage: the inverters of qa and qb, the drivers of DOUT and doutb (two fingers each) and the
-# weak cross-coupled keepers. The inverters' gates run straight through, and the keepers' gates too,
-# with their contacts between the rows.
+# weak cross-coupled keepers. The rows hang from the same top, and the inverters' gates and the keepers'
+# gates run straight through, with their contacts between the rows.
 set out_left [u 0.635]
-set p_bottom [expr {$vdd_b - [u 1.8]}]
-segment out_p pfet_01v8 1 $out_left $p_bottom {
-    qan {qa 0.15 d1} VDD {qa 0.15 d1} DOUT {qa 0.15 d1} VDD {qb 0.15 d1} doutb {qb 0.15 d1} VDD {qb 0.15 d1} qbn
+set p_top [expr {$vdd_b - [u 0.435]}]
+segment inv_a pfet_01v8_lvt 2 $out_left [expr {$p_top - [u 2]}] {qan {qa 0.35 d1} VDD}
+segment out_p pfet_01v8 1 [after inv_a] [expr {$p_top - [u 1]}] {
+    VDD {qa 0.15 d1} DOUT {qa 0.15 d1} VDD {qb 0.15 d1} doutb {qb 0.15 d1} VDD
 }
-segment keep_p pfet_01v8 0.42 [after out_p] $p_bottom {DOUT {doutb 0.5 x} VDD {DOUT 0.5 x} doutb}
+segment inv_b pfet_01v8_lvt 2 [after out_p] [expr {$p_top - [u 2]}] {qbn {qb 0.35 d1} VDD}
+segment keep_p pfet_01v8 0.42 [after inv_b] [expr {$p_top - [u 0.42]}] {DOUT {doutb 0.5 x} VDD {DOUT 0.5 x} doutb}
+set p_bottom [edge inv_a bottom]
+
+# The NMOS sit under their PMOS, each inverter's gate inside its PMOS gate
 set n_top [expr {$p_bottom - [u 2.1]}]
-segment out_n nfet_01v8 0.5 $out_left [expr {$n_top - [u 0.5]}] {
-    qan {qa 0.15 x} VSS {qbn 0.15 u1} DOUT {qbn 0.15 u1} VSS {qan 0.15 u2} doutb {qan 0.15 u2} VSS {qb 0.15 x} qbn
+segment inv_an nfet_01v8 0.5 [edge inv_a left] [expr {$n_top - [u 0.5]}] {qan {qa 0.15 x} VSS}
+segment out_n nfet_01v8 1 [edge out_p left] [expr {$n_top - [u 1]}] {
+    VSS {qbn 0.15 u1} DOUT {qbn 0.15 u1} VSS {qan 0.15 u2} doutb {qan 0.15 u2} VSS
 }
-segment keep_n nfet_01v8 0.42 [after out_n] [expr {$n_top - [u 0.42]}] {DOUT {doutb 0.5 x} VSS {DOUT 0.5 x} doutb}
-set rows [bars {out_p keep_p} [dict create qa [cx out_p 1] qb [cx out_p 5]]]
+segment inv_bn nfet_01v8 0.5 [edge inv_b left] [expr {$n_top - [u 0.5]}] {qbn {qb 0.15 x} VSS}
+segment keep_n nfet_01v8 0.42 [edge keep_p left] [expr {$n_top - [u 0.42]}] {DOUT {doutb 0.5 x} VSS {DOUT 0.5 x} doutb}
+set qa_x [expr {([edge inv_a right] + [edge out_p left]) / 2}]
+set qb_x [k 11]
+set rows [bars {inv_a out_p inv_b keep_p} [dict create qa $qa_x qb $qb_x]]
 set p_gate_y [dict get $rows d1]
-set rows [bars {out_n keep_n}]
+set rows [bars {inv_an out_n inv_bn keep_n}]
 set qbn_gate_y [dict get $rows u1]
 set qan_gate_y [dict get $rows u2]
-foreach index {0 5} net {qa qb} {
-    poly_run $net [expr {[gx out_n $index] - $half_l}] $n_top [expr {[gx out_n $index] + $half_l}] $p_gate_y
+foreach name {inv_an inv_bn} net {qa qb} {
+    poly_run $net [expr {[gx $name 0] - $half_l}] $n_top [expr {[gx $name 0] + $half_l}] $p_gate_y
 }
 foreach index {0 1} net {doutb DOUT} {
-    poly_run $net [expr {[gx keep_n $index] - [u 0.25]}] $n_top [expr {[gx keep_n $index] + [u 0.25]}] $p_bottom
+    poly_run $net [expr {[gx keep_n $index] - [u 0.25]}] $n_top [expr {[gx keep_n $index] + [u 0.25]}] [edge keep_p bottom]
 }
 gate_contact doutb [gx keep_p 0] $qan_gate_y
 gate_contact DOUT [gx keep_p 1] $p_gate_y
-foreach {name index} {out_p 1 out_p 3 out_p 5 keep_p 1} {
+foreach {name index} {inv_a 1 out_p 0 out_p 2 out_p 4 inv_b 1 keep_p 1} {
     li_rail $name $index $vdd_b
 }
-foreach {name index} {out_n 0 out_n 6 keep_n 0 keep_n 2} {
-    li_run $name $index $p_bottom
+foreach {name index above} {inv_an 0 inv_a inv_bn 0 inv_b keep_n 0 keep_p keep_n 2 keep_p} {
+    li_run $name $index [edge $above top]
 }
-li_run keep_p 0 [expr {$p_bottom + [u 0.88]}]
-strap qa $p_gate_y [cx out_p 1] [cx out_p 1]
-strap qb $p_gate_y [cx out_p 5] [cx out_p 5]
-strap qbn $qbn_gate_y [cx out_n 2] [cx out_n 6]
-strap qan $qan_gate_y [cx out_n 4] [cx out_n 0]
+set dout_y [expr {$p_top - [u 0.5]}]
+set doutb_y [expr {$p_top - [u 0.9]}]
+strap qa $p_gate_y $qa_x $qa_x
+strap qb $p_gate_y $qb_x $qb_x
+strap qbn $qbn_gate_y [gx out_n 0] [cx inv_bn 0]
+strap qan $qan_gate_y [cx out_n 3] [cx inv_an 0]
 strap doutb $qan_gate_y [gx keep_p 0] [cx keep_p 2]
 strap DOUT $p_gate_y [cx keep_p 0] [gx keep_p 1]
-strap DOUT [expr {$p_bottom + [u 0.75]}] [cx out_p 2] [cx keep_p 0]
-strap doutb [expr {$p_bottom + [u 0.25]}] [cx out_p 4] [cx keep_p 2]
-set n_middle [expr {[edge out_n bottom] + [u 0.25]}]
-strap DOUT $n_middle [cx out_n 2] [cx out_n 2]
-strap doutb $n_middle [cx out_n 4] [cx out_n 4]
+strap DOUT $dout_y [cx out_p 1] [cx keep_p 0]
+strap doutb $doutb_y [cx out_p 3] [cx keep_p 2]
+set n_middle [expr {[edge out_n bottom] + [u 0.5]}]
+strap DOUT $n_middle [cx out_n 1] [cx out_n 1]
+strap doutb $n_middle [cx out_n 3] [cx out_n 3]
 
 # Bottom VSS rail
 set vss_d [expr {[edge out_n bottom] - [u 0.435]}]
 rail VSS $vss_d $rail_half
-foreach {name index} {out_n 1 out_n 3 out_n 5 keep_n 1} {
+foreach {name index} {inv_an 1 out_n 0 out_n 2 out_n 4 inv_bn 1 keep_n 1} {
     li_rail $name $index $vss_d
 }
 set bottom_edge [expr {$vss_d - [u 0.36]}]
@@ -757,12 +811,12 @@ track ub [k 4] [expr {[edge resets bottom] + [u 1]}] [expr {min($latch_ub_y, $ub
 track STB [k 9] $latch_down_y $stb_y
 track qb [k 11] [expr {[edge cross_a bottom] + [u 1.5]}] $qb_jog
 track qa [k 15] [expr {[edge cross_a bottom] + [u 0.3]}] $qa_jog
-strap qa $qa_jog [cx out_p 1] [k 15]
+strap qa $qa_jog $qa_x [k 15]
 strap qb $qb_jog [cx reset_q 2] [k 11]
-track qa [cx out_p 1] $qa_jog $p_gate_y
-track qb [cx out_p 5] $qb_jog $p_gate_y
-track DOUT [cx out_p 2] [expr {$p_bottom + [u 0.91]}] $bottom_edge 0
-track doutb [cx out_p 4] [expr {$p_bottom + [u 0.25]}] $n_middle
+track qa $qa_x $qa_jog $p_gate_y
+track qb $qb_x $qb_jog $p_gate_y
+track DOUT [cx out_p 1] [expr {$dout_y + [u 0.16]}] $bottom_edge 0
+track doutb [cx out_p 3] $doutb_y $n_middle
 prim::paint_box nwell 0 [expr {$p_bottom - [u 0.5]}] $width $latch_well
 
 # ---- wells, wiring and ports
@@ -781,10 +835,17 @@ foreach x [list $dl_x $dlb_x] net {DL DLB} {
 foreach y [list $preb_y $sae_y $stb_y] net {PREB SAE STB} {
     prim::label_box $net metal1 0 [expr {$y - $strap_half}] $width [expr {$y + $strap_half}] [incr index] signal
 }
-set dout_x [cx out_p 2]
+set dout_x [cx out_p 1]
 prim::label_box DOUT metal2 [expr {$dout_x - $strap_half}] $bottom_edge [expr {$dout_x + $strap_half}] [expr {$vss_d - $rail_half}] [incr index] signal
-prim::label_box VDD metal1 0 [expr {$vdd_a - $rail_half}] $width [expr {$vdd_a + $rail_half}] [incr index] power
-prim::label_box VSS metal1 0 [expr {$vss_top - $rail_half}] $width [expr {$vss_top + $rail_half}] [incr index] ground
+
+# Every rail carries its supply's label under one port index. The cell relies on the bank joining them:
+# through a single label the latch tail and the output stage sat hundreds of ohms from their supply.
+foreach net {VDD VSS} use {power ground} rails [list [list $vdd_a $vdd_b] [list $vss_top $vss_b $vss_c $vss_d]] {
+    incr index
+    foreach y $rails {
+        prim::label_box $net metal1 0 [expr {$y - $rail_half}] $width [expr {$y + $rail_half}] $index $use
+    }
+}
 
 # Move the cell so that its lower-left corner is the origin
 set height [expr {$top_edge - $bottom_edge}]

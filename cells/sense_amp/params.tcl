@@ -50,24 +50,24 @@ set sense(devices) {
     {MRU    pfet_01v8      4    0.15 u     PREB  VDD  VDD}
     {MRUB   pfet_01v8      4    0.15 ub    PREB  VDD  VDD}
     {MLT    nfet_01v8      4    0.15 f     STB   VSS  VSS}
-    {MLI1   nfet_01v8      8    0.5  xa    ub    f    VSS}
-    {MLI2   nfet_01v8      8    0.5  xb    u     f    VSS}
-    {MLN1   nfet_01v8_lvt  2    0.35 qa    qb    xa   VSS}
-    {MLN2   nfet_01v8_lvt  2    0.35 qb    qa    xb   VSS}
+    {MLI1   nfet_01v8      8    0.25 xa    ub    f    VSS}
+    {MLI2   nfet_01v8      8    0.25 xb    u     f    VSS}
+    {MLN1   nfet_01v8_lvt  2    0.15 qa    qb    xa   VSS}
+    {MLN2   nfet_01v8_lvt  2    0.15 qb    qa    xb   VSS}
     {MLP1   pfet_01v8_lvt  2    0.35 qa    qb    VDD  VDD}
     {MLP2   pfet_01v8_lvt  2    0.35 qb    qa    VDD  VDD}
     {MRS1   pfet_01v8      0.42 0.15 qa    STB   VDD  VDD}
     {MRS2   pfet_01v8      0.42 0.15 qb    STB   VDD  VDD}
     {MRS3   pfet_01v8      0.42 0.15 xa    STB   VDD  VDD}
     {MRS4   pfet_01v8      0.42 0.15 xb    STB   VDD  VDD}
-    {MIAP   pfet_01v8      1    0.15 qan   qa    VDD  VDD}
+    {MIAP   pfet_01v8_lvt  2    0.35 qan   qa    VDD  VDD}
     {MIAN   nfet_01v8      0.5  0.15 qan   qa    VSS  VSS}
-    {MIBP   pfet_01v8      1    0.15 qbn   qb    VDD  VDD}
+    {MIBP   pfet_01v8_lvt  2    0.35 qbn   qb    VDD  VDD}
     {MIBN   nfet_01v8      0.5  0.15 qbn   qb    VSS  VSS}
     {MO1    pfet_01v8      2    0.15 DOUT  qa    VDD  VDD}
-    {MO2    nfet_01v8      1    0.15 DOUT  qbn   VSS  VSS}
+    {MO2    nfet_01v8      2    0.15 DOUT  qbn   VSS  VSS}
     {MO3    pfet_01v8      2    0.15 doutb qb    VDD  VDD}
-    {MO4    nfet_01v8      1    0.15 doutb qan   VSS  VSS}
+    {MO4    nfet_01v8      2    0.15 doutb qan   VSS  VSS}
     {MH1    nfet_01v8      0.42 0.5  DOUT  doutb VSS  VSS}
     {MH2    nfet_01v8      0.42 0.5  doutb DOUT  VSS  VSS}
     {MH3    pfet_01v8      0.42 0.5  DOUT  doutb VDD  VDD}

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Writes the xschem schematics and symbols of sense_amp and of its comparison variant sense_amp_noq
-# (the same amplifier without the quenchers) from the device list of params.tcl
+# (the same amplifier with its quenchers held off) from the device list of params.tcl
 #   tclsh cells/sense_amp/schematic.tcl ?FOLDER?
 
 set here [file dirname [file normalize [info script]]]
@@ -20,7 +20,7 @@ into a difference between DL and DLB. Two resistive stages amplify it, and the s
 while PREB is low. The StrongARM latch decides on the strobe STB, and the output stage holds DOUT until the next strobe.
 MQ1 and MQ2 are the NMOS pass quenchers across the first stage's outputs, gates at VDD."
     } else {
-        set about "sense_amp without its quenchers MQ1 and MQ2, for the quench bench's comparison only. It is never placed."
+        set about "sense_amp with its quenchers MQ1 and MQ2 held off (gates on VSS), for the quench bench's comparison only. It is never placed."
     }
     lappend lines "T {$about} -200 -520 0 0 0.3 0.3 {}"
 
@@ -116,6 +116,7 @@ proc symbol {cell} {
 }
 
 schematic sense_amp $sense(devices)
-schematic sense_amp_noq [lmap device $sense(devices) {expr {[lindex $device 0] in $sense(quenchers) ? [continue] : $device}}]
+# The variant keeps the quenchers with their gates on VSS, so that it differs only in their action
+schematic sense_amp_noq [lmap device $sense(devices) {expr {[lindex $device 0] in $sense(quenchers) ? [lreplace $device 5 5 VSS] : $device}}]
 symbol sense_amp
 symbol sense_amp_noq

@@ -108,7 +108,7 @@ namespace eval sense_sizing {
 
     # Finger of each device kind that the constants were measured on: model, length, finger width
     variable fingers {
-        {nfet_01v8 0.15 1.0} {nfet_01v8 0.5 4.0} {nfet_01v8 1.0 2.0} {nfet_01v8_lvt 0.35 2.0}
+        {nfet_01v8 0.15 1.0} {nfet_01v8 0.25 4.0} {nfet_01v8 0.5 4.0} {nfet_01v8 1.0 2.0} {nfet_01v8_lvt 0.15 0.42} {nfet_01v8_lvt 0.35 2.0}
         {pfet_01v8 0.15 2.0} {pfet_01v8 0.5 0.42} {pfet_01v8_lvt 0.35 1.75}
     }
 

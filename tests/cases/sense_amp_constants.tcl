@@ -12,7 +12,7 @@ set constants(temps) {-40 27 125}
 # pc (A/V2) and ec (V) through the drain-on-gate currents at fit_low and 1.8 V, pv from Id at
 #   |Vgs| 1.8 V and |Vds| 0.1 V, m (V) so that Id at vtcc is the threshold current
 # idsat: |Id| at |Vgs| = |Vds| = 1.8 V (A)
-set constants(devices) {{nfet_01v8 4.0 0.15} {nfet_01v8 1.0 0.15} {nfet_01v8 4.0 0.5} {nfet_01v8 2.0 1.0} {nfet_01v8_lvt 2.0 0.35} {pfet_01v8 2.4 0.15} {pfet_01v8 2.0 0.15} {pfet_01v8 0.42 0.5}}
+set constants(devices) {{nfet_01v8 4.0 0.15} {nfet_01v8 1.0 0.15} {nfet_01v8 4.0 0.5} {nfet_01v8 4.0 0.25} {nfet_01v8 2.0 1.0} {nfet_01v8_lvt 2.0 0.35} {pfet_01v8 2.4 0.15} {pfet_01v8 2.0 0.15} {pfet_01v8 0.42 0.5}}
 set constants(nfet_01v8,4.0,0.15,tt,-40) {vt 0.7581 vtcc 0.7174 body 0.1550 dibl 0.0480 pc 2.84675e-04 ec 0.3343 pv 2.4780 m 0.05151 fit_low 1.06 idsat 2.2029e-03}
 set constants(nfet_01v8,4.0,0.15,tt,27) {vt 0.7152 vtcc 0.6694 body 0.1507 dibl 0.0542 pc 2.08603e-04 ec 0.4145 pv 2.3048 m 0.05926 fit_low 1.02 idsat 2.0126e-03}
 set constants(nfet_01v8,4.0,0.15,tt,125) {vt 0.6670 vtcc 0.6040 body 0.1453 dibl 0.0654 pc 1.55488e-04 ec 0.4777 pv 2.2541 m 0.07357 fit_low 1.0 idsat 1.7865e-03}
@@ -58,6 +58,21 @@ set constants(nfet_01v8,4.0,0.5,sf,125) {vt 0.5418 vtcc 0.4889 body 0.1956 dibl 
 set constants(nfet_01v8,4.0,0.5,fs,-40) {vt 0.7214 vtcc 0.6724 body 0.1974 dibl 0.0110 pc 2.27599e-04 ec 1.0129 pv 1.5292 m 0.05874 fit_low 1.03 idsat 1.0532e-03}
 set constants(nfet_01v8,4.0,0.5,fs,27) {vt 0.6672 vtcc 0.6198 body 0.1981 dibl 0.0128 pc 1.53979e-04 ec 1.3297 pv 1.4831 m 0.06522 fit_low 1.0 idsat 8.7966e-04}
 set constants(nfet_01v8,4.0,0.5,fs,125) {vt 0.6036 vtcc 0.5522 body 0.1959 dibl 0.0173 pc 1.05594e-04 ec 1.5169 pv 1.5436 m 0.07576 fit_low 1.0 idsat 7.0281e-04}
+set constants(nfet_01v8,4.0,0.25,tt,-40) {vt 0.7366 vtcc 0.6917 body 0.2050 dibl 0.0205 pc 2.68569e-04 ec 0.4909 pv 1.9672 m 0.05424 fit_low 1.04 idsat 1.6030e-03}
+set constants(nfet_01v8,4.0,0.25,tt,27) {vt 0.6881 vtcc 0.6440 body 0.2032 dibl 0.0227 pc 1.81604e-04 ec 0.6604 pv 1.8708 m 0.06062 fit_low 1.0 idsat 1.4046e-03}
+set constants(nfet_01v8,4.0,0.25,tt,125) {vt 0.6320 vtcc 0.5786 body 0.1984 dibl 0.0278 pc 1.31641e-04 ec 0.7543 pv 1.9690 m 0.07201 fit_low 1.0 idsat 1.1933e-03}
+set constants(nfet_01v8,4.0,0.25,ss,-40) {vt 0.7499 vtcc 0.7077 body 0.2060 dibl 0.0198 pc 2.48581e-04 ec 0.5140 pv 1.9258 m 0.05420 fit_low 1.05 idsat 1.5044e-03}
+set constants(nfet_01v8,4.0,0.25,ss,27) {vt 0.7013 vtcc 0.6599 body 0.2041 dibl 0.0220 pc 1.69506e-04 ec 0.6842 pv 1.8365 m 0.06053 fit_low 1.01 idsat 1.3173e-03}
+set constants(nfet_01v8,4.0,0.25,ss,125) {vt 0.6449 vtcc 0.5953 body 0.1994 dibl 0.0271 pc 1.22203e-04 ec 0.7843 pv 1.9224 m 0.07176 fit_low 1.0 idsat 1.1161e-03}
+set constants(nfet_01v8,4.0,0.25,ff,-40) {vt 0.7245 vtcc 0.6768 body 0.2035 dibl 0.0213 pc 2.91429e-04 ec 0.4678 pv 2.0103 m 0.05433 fit_low 1.03 idsat 1.7088e-03}
+set constants(nfet_01v8,4.0,0.25,ff,27) {vt 0.6760 vtcc 0.6291 body 0.2020 dibl 0.0235 pc 1.95328e-04 ec 0.6349 pv 1.9119 m 0.06066 fit_low 1.0 idsat 1.4966e-03}
+set constants(nfet_01v8,4.0,0.25,ff,125) {vt 0.6202 vtcc 0.5631 body 0.1972 dibl 0.0287 pc 1.41909e-04 ec 0.7258 pv 2.0187 m 0.07225 fit_low 1.0 idsat 1.2748e-03}
+set constants(nfet_01v8,4.0,0.25,sf,-40) {vt 0.7022 vtcc 0.6562 body 0.2042 dibl 0.0205 pc 2.67055e-04 ec 0.5013 pv 1.9430 m 0.05488 fit_low 1.01 idsat 1.6836e-03}
+set constants(nfet_01v8,4.0,0.25,sf,27) {vt 0.6531 vtcc 0.6082 body 0.2029 dibl 0.0227 pc 1.82513e-04 ec 0.6649 pv 1.8682 m 0.06091 fit_low 1.0 idsat 1.4765e-03}
+set constants(nfet_01v8,4.0,0.25,sf,125) {vt 0.5967 vtcc 0.5425 body 0.1981 dibl 0.0278 pc 1.33182e-04 ec 0.7529 pv 1.9804 m 0.07216 fit_low 1.0 idsat 1.2543e-03}
+set constants(nfet_01v8,4.0,0.25,fs,-40) {vt 0.7711 vtcc 0.7273 body 0.2057 dibl 0.0205 pc 2.70324e-04 ec 0.4795 pv 1.9948 m 0.05362 fit_low 1.08 idsat 1.5227e-03}
+set constants(nfet_01v8,4.0,0.25,fs,27) {vt 0.7231 vtcc 0.6798 body 0.2035 dibl 0.0228 pc 1.81452e-04 ec 0.6509 pv 1.8823 m 0.06022 fit_low 1.03 idsat 1.3331e-03}
+set constants(nfet_01v8,4.0,0.25,fs,125) {vt 0.6673 vtcc 0.6148 body 0.1988 dibl 0.0279 pc 1.29356e-04 ec 0.7624 pv 1.9469 m 0.07196 fit_low 1.0 idsat 1.1331e-03}
 set constants(nfet_01v8,2.0,1.0,tt,-40) {vt 0.6606 vtcc 0.6080 body 0.2012 dibl 0.0107 pc 2.26469e-04 ec 1.3898 pv 1.4917 m 0.06049 fit_low 1.0 idsat 3.3134e-04}
 set constants(nfet_01v8,2.0,1.0,tt,27) {vt 0.6061 vtcc 0.5564 body 0.2057 dibl 0.0123 pc 1.52510e-04 ec 1.7088 pv 1.4484 m 0.06653 fit_low 1.0 idsat 2.6328e-04}
 set constants(nfet_01v8,2.0,1.0,tt,125) {vt 0.5396 vtcc 0.4913 body 0.2078 dibl 0.0167 pc 1.04017e-04 ec 1.6994 pv 1.5108 m 0.07444 fit_low 1.0 idsat 1.9673e-04}
