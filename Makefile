@@ -424,7 +424,7 @@ $(SENSE_BENCHES:%=$(BUILD)/benches/%.spice): $(BUILD)/benches/%.spice: benches/%
 
 SIGNOFF_CONFIGS := bitcell primitives array periphery
 SCHEMATIC_BENCHES := $(BENCHES) $(addprefix svt_,$(TWIN_BENCHES))
-PERIPHERY_BENCHES := precharge $(MUX_BENCHES)
+PERIPHERY_BENCHES := precharge $(MUX_BENCHES) sense quench
 TIMED = start=$$(date +%s); $(1); code=$$?; echo "$(2): $$(( $$(date +%s) - start )) s, exit $$code" | tee -a $(BUILD)/tests/wall_times.log; [ $$code -eq 0 ]
 
 signoff:

@@ -1,7 +1,7 @@
 Sense amplifier topology study
 ==============================
 
-The sense amplifier reads the selected bitline through one ``column_mux`` gate. In current mode the whole read current of the cell flows through the mux into the amplifier, so the amplifier's input has two jobs that pull against each other. It must hold the bitline within 300 mV of VDD while the word line is high (``sense_droop``), at a read current of up to 247.7 uA, and it must turn a 10 uA difference into a full-swing DOUT within 1 ns (``sense_delay``) with no wrong read over 40 mismatch samples at tt and 1.4 V (``sense_mismatch``). Of the topologies tried, only a preamplifier whose output offset is stored on capacitors while PREB is low, in front of a strobed latch, comes near the delay and mismatch rows with a load that holds the droop: its best form meets the delay and the droop, and started from rest reads 1 of 80 wrong at 125 C. There is therefore no ``sense_amp`` cell, bench or layout yet, and the rows stay open in ``signoff/pending``.
+The sense amplifier reads the selected bitline through one ``column_mux`` gate. In current mode the whole read current of the cell flows through the mux into the amplifier, so the amplifier's input has two jobs that pull against each other. It must hold the bitline within 300 mV of VDD while the word line is high (``sense_droop``), at a read current of up to 247.7 uA, and it must turn a 10 uA difference into a full-swing DOUT within 1 ns (``sense_delay``) with no wrong read over 40 mismatch samples at tt and 1.4 V (``sense_mismatch``). Of the topologies tried, only a preamplifier whose output offset is stored on capacitors while PREB is low, in front of a strobed latch, comes near the delay and mismatch rows with a load that holds the droop: its best form meets the delay and the droop, and started from rest reads 1 of 80 wrong at 125 C. That form became the ``sense_amp`` cell (*Sense amplifier*), whose latch and output stage were changed again after extraction. The figures on this page are the study's own, on its prototype decks, and not the cell's.
 
 The decks of the study are in ``cells/sense_amp/study/``. They are prototypes that were written while choosing the topology, not product code, and each figure below names the command that made it. ``run.sh DECK "SIZES" STROBE mc`` runs a deck with the 10 uA difference applied in each sense at 3.0 ns, 25 fF on each data line, at ten points (ss, fs and tt at 1.4 V with -40 and 125 C, sf at 1.4 V and -40 C, ff at 1.95 V with -40 and 125 C, and sf at 1.95 V and 125 C). It prints the delay from the step to the last time DOUT was on the wrong side of half VDD, where 2.000 means never right within 2 ns, and with ``mc`` the wrong reads over seeds 1 to 40 of ``tt_mm`` at 1.4 V, -40 and 125 C (80 reads each, both senses, DOUT sampled 1.02 ns after the step). Seeds are set with ``.option seed=N``. ngspice's ``set rndseed`` in the control section did not give the same samples twice, so it is not used.
 
@@ -355,4 +355,6 @@ Three things are open before the cell is drawn:
 
 - Start-up. The stages must be settled when PREB ends, and from rest they are only partly settled within its 1 ns: at the best sizes 10.8 and 5.8 mV rms of offset are left at the latch at -40 and 125 C against at least 61.8 and 29.1 mV of signal (14.3 and 7.4 mV rms over seeds 41 to 80), and with PREB low for 1.5 ns 4.9 and 2.8 mV rms. Each change that settled the stages faster also took gain, because the stages' gain and their settling are bound by the same current and capacitance. Biasing them all the time (``chain_oos2c.sp``) costs 0.38 to 1.64 mA an amplifier, which we do not take. The bias reference stays on at 31 to 118 uA an amplifier; a smaller reference behind the larger capacitor is the next thing to try. In back-to-back reads the stages would stay on between PREB and SAE if SAE fell after PREB, and only the first read after rest would need to settle from rest.
 - Output. In all the decks before ``chain_oos2d.sp`` DOUT rests low while the latch resets, so a read that ends low never moves DOUT and its delay reads 0. Their counts of wrong reads are also lenient for that sense: a latch that has not decided by the sample leaves DOUT low and counts as right. ``chain_oos2d.sp`` holds DOUT between reads with an output latch and starts it at the value opposite to the read (``run.sh chain_oos2d.sp "tpre=1.5n SIZES wip=1 win=0.5 wno=2 wnn=0.5" 3.5n``). Two NOR gates behind the StrongARM's inverters read both senses right at all ten points, but take 0.685 to 1.001 ns for a read that ends low and 0.745 to 1.145 ns for one that ends high (ss, 1.4 V, 125 C), over the 1.0 ns of ``sense_delay``; with the inverters at 2/1 um and the NOR gates at 4/1 um, 0.983 and 1.085 ns at worst. A first version, with two NAND gates straight on the StrongARM's outputs and not kept, read ff, 1.95 V, -40 C wrong against 47 mV at the latch's inputs. The held value decides which NAND gate switches, so the StrongARM's two outputs carried unequal loads; behind the inverters the same point reads right. ``chain_oos2e.sp`` drives DOUT and DOUTB instead from a pfet on one StrongARM output and an nfet on the other's inverter, with a weak cross-coupled pair to hold them, so both outputs carry the same load and a read that ends high takes one stage. Over the twenty points it reads both senses in 0.653 to 0.909 ns (0.909 ns at ss, 1.4 V, 125 C), and its counts are strict in both senses: 0 wrong of 80 at -40 C and 1 at 125 C over seeds 1 to 40 (seed 38, whose latch stays undecided for 0.3 ns against 25 mV and then falls the wrong way), 0 and 0 over seeds 41 to 80 (``run.sh chain_oos2e.sp "tpre=1.5n SIZES wip=1 win=0.5 wdp=2 wdn=1" 3.5n mc``, with ``FIRST=41`` and ``PTS``). Seed 38 stays wrong with the strobe 50 ps later (``3.55n``, 0.957 ns at worst over the twenty points) and with the latch's cross-coupled pairs at 4/0.35 um (``wln=4 wlp=4``, 0.945 ns at worst over the ten). In its wave the latch's firing kicks its inputs, which float on the capacitors, from 25.0 mV apart to 14.6 mV, so a buffer between the capacitors and the latch is the next thing to try. ``quench.sh`` on it finds no turning point and a saving of 0.00 % at the four points and both currents, as on ``chain_oos2.sp``.
+
+Seed 38 was then taken up with sizes only, on a copy of ``chain_oos2e.sp`` whose capacitors have the drawn 6.4 by 7.6 um (the same counts and delays as 7 by 7 um). Its latch inputs are 25.2 mV apart at the strobe and 13.5 mV after the kick, then recover to 14 to 19 mV the right way, yet it decides wrongly after 0.2 ns, while seed 32 reads right from 13.3 mV; so that sample's latch carries an offset of some 15 to 20 mV, and the kick is the smaller part. Over seeds 1 to 40 at -40 and 125 C: the second stage's loads at 1.25 um (``wr2=1.25``) read 0 and 0 wrong (0.655 to 0.923 ns) but 1 at 125 C over seeds 41 to 80 (seed 75, 10.1 mV at its latch); at 1.5 um (``wr2=1.5``) 0 and 0, and 0 and 0 over seeds 41 to 80 (0.653 to 0.909 ns); the second stage's pair at 12 um (``wj=12``) 0 and 0, and 0 and 0 over seeds 41 to 80 (0.649 to 0.899 ns); the latch's input pair at 16 um (``wli=16``) 0 and 0 but 0.943 ns; at 4 um (``wli=4``) still 1 at 125 C. Larger capacitors (9 by 9 um), ``lli=0.25``, the strobe at 3.55 ns, the latch's cross-coupled devices at 4/0.5 or 1 um, and ``wlt=8`` each left seed 38 wrong when run on that seed alone. The cell's latch was changed later for speed after extraction, so these counts are the prototype's and not the cell's.
 - Ports. The amplifier takes PREB, which R16 allows (PREB devices at the amplifier's inputs), and a strobe for its latch. The architecture times a latch from the far column, but the bank's port table has no strobe, so the plan needs a port for it. The ``sense`` bench's delay, measured from the 10 uA step until DOUT crosses half VDD, then depends on the strobe time, which these decks set 0.5 ns after the step.

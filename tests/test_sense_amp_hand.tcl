@@ -152,8 +152,8 @@ case "gm and gds match a hand difference of the current, and both are positive" 
 
 # ---- capacitances
 
-case "MLI1 (nfet 8/0.5) by hand: gate 8.33 8 0.5 + 2 0.245 8, drain (1.34 0.29 + 0.238 + 0.245) 8 fF" {
-    expect_near [sense_sizing::gate_cap MLI1] [expr {8.33 * 8 * 0.5 + 2 * 0.245 * 8}] 1e-9 "gate"
+case "MLI1 (nfet 8/0.25) by hand: gate 8.33 8 0.25 + 2 0.245 8, drain (1.34 0.29 + 0.238 + 0.245) 8 fF" {
+    expect_near [sense_sizing::gate_cap MLI1] [expr {8.33 * 8 * 0.25 + 2 * 0.245 * 8}] 1e-9 "gate"
     expect_near [sense_sizing::drain_cap MLI1] [expr {(1.34 * 0.29 + 0.238 + 0.245) * 8}] 1e-9 "drain"
 }
 
@@ -394,10 +394,11 @@ proc printed {output name} {
     return $value
 }
 
-case "at ss, 1.4 V, 125 C a sense_ns of 0.9575 ns gives the ratio 1.208" {
+case "at ss, 1.4 V, 125 C a sense_ns of 0.9575 ns gives 0.4575 ns over the hand's time after the strobe" {
     lassign [hand_run {ss 1.4 125} [run_folder ss_real 0.9575]] code output
     expect {$code == 0} "exit 0, got $code: $output"
-    expect_near [printed $output sense_hand_ratio] 1.208 0.01 "sense_hand_ratio"
+    set after [expr {1e9 * [dict get [sense_sizing::delay ss 1.4 125] after_strobe]}]
+    expect_near [printed $output sense_hand_ratio] [expr {0.4575 / $after}] 0.001 "sense_hand_ratio"
     expect_near [printed $output hand_sense_ns] [expr {1e9 * [dict get [sense_sizing::delay ss 1.4 125] total]}] 1e-4 "hand_sense_ns"
 }
 

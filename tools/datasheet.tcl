@@ -1329,11 +1329,11 @@ table 2 of *6-T SRAM Using Dual Threshold Voltage Transistors and Low-Power Quen
         lassign [dict get $quench least] least_saving least_where
         lappend text "" [heading Quenchers -] ""
         lappend text "The quench bench holds ``sense_amp`` in the oscillation case, where the input current has stopped while SAE is\
-still high, and takes the current drawn from VDD over the next 2 ns. The variant without quenchers (``sense_amp_noq``) runs\
-beside it in the same deck on its own supply. The table gives the supply power of one amplifier, the current times the\
-point's VDD, laid out as table 3 of *6-T SRAM Using Dual Threshold Voltage Transistors and Low-Power Quenchers* (section 3.5).\
-The run is after extraction for ``sense_amp``, while the variant has no layout and stays on its schematic netlist. The\
-reduction is the supply charge saved over those 2 ns in percent of the variant's charge, as the bench's post script prints it."
+still high, and takes the current drawn from VDD over the next 2 ns. The variant ``sense_amp_noq``, the same layout with the\
+quenchers' gates on VSS, runs beside it in the same deck on its own supply, and both are extracted alike. The table gives the\
+supply power of one amplifier, the current times the point's VDD, laid out as table 3 of *6-T SRAM Using Dual Threshold\
+Voltage Transistors and Low-Power Quenchers* (section 3.5). The reduction is the supply charge saved over those 2 ns in\
+percent of the variant's charge, as the bench's post script prints it."
         lappend text "" [dict get $quench table]
         set least_text "The least reduction is [show $least_saving] % at [point_text $least_where]."
         if {$least_saving < 0} {
@@ -1341,7 +1341,8 @@ reduction is the supply charge saved over those 2 ns in percent of the variant's
         }
         lappend text "" $least_text
         lappend text "" "The paper's own figures are given below in mW. They are for a whole SRAM in TSMC 0.25 um with the word\
-line at 200 MHz, so only the reduction column compares with ours."
+line at 200 MHz, so only the reduction column compares with ours. They are copied as printed, and the TT row's averages\
+(73.76 and 1.06 mW) do not give its printed reduction of 17.22 %."
         lappend text "" [dict get $quench paper]
     }
 

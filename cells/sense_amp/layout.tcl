@@ -699,11 +699,11 @@ shape m1 STB 0 [expr {$stb_y - $strap_half}] $width [expr {$stb_y + $strap_half}
 # gates run straight through, with their contacts between the rows.
 set out_left [u 0.635]
 set p_top [expr {$vdd_b - [u 0.435]}]
-segment inv_a pfet_01v8_lvt 2 $out_left [expr {$p_top - [u 2]}] {qan {qa 0.35 d1} VDD}
+segment inv_a pfet_01v8 2 $out_left [expr {$p_top - [u 2]}] {qan {qa 0.15 d1} VDD}
 segment out_p pfet_01v8 1 [after inv_a] [expr {$p_top - [u 1]}] {
     VDD {qa 0.15 d1} DOUT {qa 0.15 d1} VDD {qb 0.15 d1} doutb {qb 0.15 d1} VDD
 }
-segment inv_b pfet_01v8_lvt 2 [after out_p] [expr {$p_top - [u 2]}] {qbn {qb 0.35 d1} VDD}
+segment inv_b pfet_01v8 2 [after out_p] [expr {$p_top - [u 2]}] {qbn {qb 0.15 d1} VDD}
 segment keep_p pfet_01v8 0.42 [after inv_b] [expr {$p_top - [u 0.42]}] {DOUT {doutb 0.5 x} VDD {DOUT 0.5 x} doutb}
 set p_bottom [edge inv_a bottom]
 

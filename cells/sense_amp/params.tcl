@@ -60,9 +60,9 @@ set sense(devices) {
     {MRS2   pfet_01v8      0.42 0.15 qb    STB   VDD  VDD}
     {MRS3   pfet_01v8      0.42 0.15 xa    STB   VDD  VDD}
     {MRS4   pfet_01v8      0.42 0.15 xb    STB   VDD  VDD}
-    {MIAP   pfet_01v8_lvt  2    0.35 qan   qa    VDD  VDD}
+    {MIAP   pfet_01v8      2    0.15 qan   qa    VDD  VDD}
     {MIAN   nfet_01v8      0.5  0.15 qan   qa    VSS  VSS}
-    {MIBP   pfet_01v8_lvt  2    0.35 qbn   qb    VDD  VDD}
+    {MIBP   pfet_01v8      2    0.15 qbn   qb    VDD  VDD}
     {MIBN   nfet_01v8      0.5  0.15 qbn   qb    VSS  VSS}
     {MO1    pfet_01v8      2    0.15 DOUT  qa    VDD  VDD}
     {MO2    nfet_01v8      2    0.15 DOUT  qbn   VSS  VSS}

@@ -10,7 +10,10 @@ The bitline periphery of the 16x16 bank is being added cell by cell, signed off 
 `signoff/periphery.toml`. `precharge` holds two `pfet_01v8` pull-ups and an equalizer on the array's
 column pitch. `column_mux` joins one group of four columns to a data-line pair through a transmission
 gate on each bitline, whose `pfet_01v8` is sized for the cell's read current in current-mode sensing.
-Each has its strap cell. The current-mode sense amplifier stands in `signoff/pending`.
+Each has its strap cell. `sense_amp` reads one mux group: data-line loads, two resistive stages with
+their output offset stored on MIM capacitors, a strobed latch and an output stage that holds DOUT, with
+two `nfet_01v8` quenchers across its first stage (`doc/sense_amp.rst`). Its open rows stand in
+`signoff/pending`.
 
 ## Set-up
 
@@ -30,7 +33,7 @@ Other targets:
 | `make crossings` | runs each block's shortest bench past the sign-off grid, outside CI, and writes the tables of `doc/corner_crossings.rst` |
 | `make sizing` | prints the hand-equation sizing of the bitcell; `make sizing WRITE=--write` writes the sizes into `cells/bitcell_dvt/params.tcl` |
 | `make mux-sizing` | prints the hand-equation sizing of the column mux's read pfet from the read droop; `WRITE=--write` writes its width into `cells/column_mux/params.tcl` |
-| `make sense-sizing` | prints the sense amplifier's data-line budget at each point of `sense_droop` and the passive load that meets it, by hand equations (the amplifier's topology study is in `doc/sense_amp_study.rst`) |
+| `make sense-sizing` | prints the sense amplifier's hand sizing: the data-line budget and the loads that hold it, the headroom, the gains and the 10 uA delay, where the quenchers conduct, and the faults' depths; `WRITE=--write` writes the loads' width into `cells/sense_amp/params.tcl` |
 | `make constants` | measures the device constants that the sizings use again from the kit's models |
 | `make update-lef` | copies freshly built LEF views over the committed ones in `lef/` after a layout change |
 
@@ -72,6 +75,7 @@ project's configurations (`signoff/bitcell.toml` and the others) include them.
 | `arrays/` | array sizes, the tiling script, the schematic generator, the generated array schematics and symbols, and the scripts that serve only the arrays (pattern writer and checker, word-line delay bench and check, RC hand figures, wiring corners, the check of the behavioural model against the pattern runs, the 16x16's simulation netlist and its check against Magic's) |
 | `cells/precharge/` | also the precharge bench's hand figure (`hand_figure.tcl`) |
 | `cells/column_mux/` | also the mux's sizing script, the deck of its device constants, the generator of its schematic and symbol, and the hand figures of its benches (`hand_figure.tcl`) |
+| `cells/sense_amp/` | also the amplifier's sizing script and the decks of its device constants, the generators of its schematics and symbols and of its three benches, the post scripts of the sense and quench benches, and the topology study's prototype decks (`study/`) |
 | `bank/` | the bank's budget deck with ideal periphery stand-ins (`make bank-budget`) |
 | `benches/` | xschem testbenches |
 | `lef/` | committed LEF views and the row sites |
