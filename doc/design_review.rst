@@ -96,12 +96,12 @@ Findings
      - With SAE at a fixed delay after the word line, nothing holds the selected bitline, which falls 300 mV 81 ps after the word line at ff, 1.95 V, -40 C. A data line left at 0 V by a write takes 104 to 190 mV off the bitline when the select opens.
      - high
      - The select and SAE rise together when PREB ends, before the word line, and the data lines are precharged and equalized during PREB. Only the DOUT sample (and a latch) is timed from the far column, and the droop is measured over the whole time the word line is high.
-     - Not built yet. The bank pattern's droop rows and the sense bench's case with a data line left low come with the sense amplifier and the bank (``periphery:*``, ``bank:*`` and ``part:bench/sense`` in ``signoff/pending``). The bank budget deck (``bank/standin_bench.tcl``, R20) already runs this order of events with ideal stand-ins.
+     - The sense amplifier's half is built. ``sense_amp`` switches its data-line loads on while PREB is low or SAE is high, precharges and equalizes the data lines while PREB is low, and only its latch strobe is timed late. The bench ``sense`` (``benches/sense.sch``, written by ``cells/sense_amp/benches.tcl``) raises SAE and the select together when PREB ends and reads through one extracted ``column_mux`` gate, once from a precharged data line and once after a write that left DL at 0 V. In ``signoff run signoff/periphery.toml`` on this session's working tree (after extraction) the written case read right at all twenty points, and opening the select onto the low data line took 35 to 127 mV off the bitline before the word line, which does not count toward the droop. The bank pattern's droop rows come with the bank (``bank:*``).
    * - R17
      - A mux sized by ``mux_ron`` alone (2.6/0.2 um ``pfet_01v8``) drops 315 to 460 mV at the cell's read current with an ideal amplifier behind it, against 300 mV of droop.
      - high
      - The mux pfet and the amplifier's load are sized together from the droop at the cell's largest read current, L stays at 0.2 um or more, and ``sense_droop`` is measured with the bitcell's read stack pulling 25 fF through one extracted mux gate.
-     - The mux's half is built. ``cells/column_mux/sizing.tcl`` (``make mux-sizing``) solves the bitline level at which the transmission gate carries the cell's read current from a data line held at VDD, by hand equations on the device constants and with the contact cuts of each finger, at every point of ``sense_droop``, and gives the mux 150 mV of the 300 mV. Its least read pfet is 10.3 um at L 0.2 um (two fingers), with a hand droop of 122.7 mV at sf, 1.4 V, -40 C, where the pfet is weakest and the cell current largest (108 uA), and a margin of 26 mV for the hand's error and the extraction. The bench ``mux_droop`` in ``signoff/periphery.toml`` draws the read stack beside one extracted ``column_mux`` gate and holds the mux's share in our own row ``mux_droop``: in ``signoff run signoff/periphery.toml`` of ``.ci/run`` on a clean clone of commit 3d23005 it read 123.6 mV at sf, 1.4 V, -40 C after extraction (112.7 mV on the schematic), and ``mux_droop_hand_ratio`` held it to the sizing script's figure at 1.007. ``mux_ron`` read 3.07 kohm at ss, 1.4 V, 125 C (the nfet's end of the line) and ``mux_leakage`` 6.1 nA at fs, 1.95 V, 125 C. The amplifier's half, ``sense_droop`` through the mux into the amplifier, comes with the sense amplifier (``periphery:spec:sense_droop*`` and ``part:sizing/sense_amp`` in ``signoff/pending``). The amplifier's data-line budget is worked by hand in ``cells/sense_amp/sizing.tcl`` (``tests/test_sense_amp_sizing.tcl``): the data line may sit at most 77.7 mV below VDD at sf, 1.4 V, -40 C, and a passive load meets every point only at 639 ohm or less. *Sense amplifier topology study* (``doc/sense_amp_study.rst``) checks the budget in ngspice and records fifteen amplifiers tried against it; the best, with output offset storage, meets ``sense_droop`` and ``sense_delay`` and reads 1 of 80 wrong at 125 C in ``sense_mismatch``'s 40 samples when it starts from rest.
+     - The mux's half is built. ``cells/column_mux/sizing.tcl`` (``make mux-sizing``) solves the bitline level at which the transmission gate carries the cell's read current from a data line held at VDD, by hand equations on the device constants and with the contact cuts of each finger, at every point of ``sense_droop``, and gives the mux 150 mV of the 300 mV. Its least read pfet is 10.3 um at L 0.2 um (two fingers), with a hand droop of 122.7 mV at sf, 1.4 V, -40 C, where the pfet is weakest and the cell current largest (108 uA), and a margin of 26 mV for the hand's error and the extraction. The bench ``mux_droop`` in ``signoff/periphery.toml`` draws the read stack beside one extracted ``column_mux`` gate and holds the mux's share in our own row ``mux_droop``: in ``signoff run signoff/periphery.toml`` of ``.ci/run`` on a clean clone of commit 3d23005 it read 123.6 mV at sf, 1.4 V, -40 C after extraction (112.7 mV on the schematic), and ``mux_droop_hand_ratio`` held it to the sizing script's figure at 1.007. ``mux_ron`` read 3.07 kohm at ss, 1.4 V, 125 C (the nfet's end of the line) and ``mux_leakage`` 6.1 nA at fs, 1.95 V, 125 C. The amplifier's half, ``sense_droop`` through the mux into the amplifier, comes with the sense amplifier (``periphery:spec:sense_droop*`` and ``part:sizing/sense_amp`` in ``signoff/pending``). The amplifier's data-line budget is worked by hand in ``cells/sense_amp/sizing.tcl`` (``tests/test_sense_amp_sizing.tcl``): the data line may sit at most 77.7 mV below VDD at sf, 1.4 V, -40 C, and a passive load meets every point only at 639 ohm or less. *Sense amplifier topology study* (``doc/sense_amp_study.rst``) checks the budget in ngspice and records fifteen amplifiers tried against it; the best, with output offset storage, meets ``sense_droop`` and ``sense_delay`` and reads 1 of 80 wrong at 125 C in ``sense_mismatch``'s 40 samples when it starts from rest. The amplifier's half: ``cells/sense_amp/sizing.tcl`` (``make sense-sizing``) gives the data-line loads at least 10.93 um of ``pfet_01v8``, drawn as 12 um, from the budget that the mux leaves at sf, 1.4 V, -40 C. ``sense_droop`` is measured by the ``sense`` bench with the read stack pulling 25 fF through one extracted mux gate into the extracted amplifier. It meets the limit at 19 of 20 points after extraction (242.3 mV at most) but reads 450.2 mV at sf, 1.4 V, -40 C (232.8 mV on the schematic), where the mux pfet is near its threshold and the bitline follows the data line's 83 mV fall about twenty times over; the row stays open in ``signoff/pending``.
    * - R18
      - Cutting the equalizer's gate from PREB leaves it floating, and with the pattern bench's 1e12 ohm shunt the faulted precharge is faster than the clean one (0.74 against 0.83 ns).
      - medium
@@ -126,6 +126,8 @@ Later findings
 The pull-down that the sizing script first chose (0.50 um, cell ratio 1.19) met every read SNM limit but put the stored 0 at up to 0.21 VDD during a read at ff, 125 C. The DC benches refuse any state whose two nodes are less than 0.8 VDD apart, so the write-trip and read-current benches rejected states that the cell really holds. The sizing script now also keeps that split with 0.02 VDD to spare, which sets the pull-down at 0.65 um (cell ratio 1.55).
 
 The sense amplifier's topology study (*Sense amplifier topology study*) found five things that the bank plan did not foresee. First, at sf, 1.4 V, -40 C the mux's share and the data line's share of the droop do not add, because the mux pfet works close to its threshold: in ngspice the data line may sit only about 70 mV below VDD, against 77.7 mV by hand. Second, a feedback load cannot hold the data line, since the cell pulls about 50 fF of bitline and data line down 300 mV in about 60 ps, so the load must be passive. The hand's bound of 639 ohm for it is too loose: a ``pfet_01v8`` load of 8/0.15 um, 638 ohm at tt, is 763 ohm at sf, 1.4 V, -40 C and lets the bitline fall 458.5 mV, and the widest load that holds ``sense_droop`` with the drawn mux, 10 to 12 um, gives 4.3 to 5.1 mV for 10 uA. A 30 um read pfet would let a 5.5 um load hold the droop and double the signal, but needs an n-tap row inside the mux cell, because a 24 um read pfet fails LU.3. Third, a continuous preamplifier cannot make up for so small a signal, because its own offset reaches the latch at its full gain while the signal has only the 0.5 ns to the strobe; the best such prototype with a load that holds the droop reads 3 and 11 of 80 wrong at tt, 1.4 V, -40 and 125 C. Storing the preamplifier's output offset on two capacitors while PREB is low does make it enough: two resistive stages, the capacitors and a StrongARM latch read no wrong of 80 with a 12 um load, in 0.879 ns at worst, with the stages biased all the time (0.38 to 1.64 mA an amplifier), though that count takes an undecided latch as a right read when the read ends low. Fourth, started from rest when PREB falls, such stages only partly settle within its 1 ns and leave 10.8 and 5.8 mV rms of offset at the latch against at least 61.8 and 29.1 mV; with an output stage that holds DOUT, so that both senses are counted strictly, the best reads 1 of 80 wrong at 125 C over seeds 1 to 40 and none over seeds 41 to 80, in 0.909 ns at worst, and its bias reference draws 31 to 118 uA at rest. Fifth, that design takes PREB and a strobe for its latch, and the bank's port table has no strobe, although the architecture allows a latch timed from the far column.
+
+The sense amplifier, once drawn, met every row on its schematic and missed four after extraction (*Sense amplifier*). The extraction found two things that the prototypes could not show. First, the supply: with one VDD and one VSS label, the latch's tail reached VSS through 460 ohm and the output stage VDD through 850 ohm, which cost 75 ps, so every rail now carries its label and the bank must join them all. Second, symmetry: the first layout's latch outputs differed by 0.6 fF, and its preamplifier coupled one side's input to the other side's output by 2 fF, which made the faster latch decide wrongly at 1.95 V until the latch was redrawn mirror-symmetric. The bank's port table also needs a strobe port for the latch, which the architecture allows but does not list.
 
 The first leakage bench checked only that Q and QB were 0.8 VDD apart, not which node was high. Without its nodesets both of its operating points landed in the same state on the extracted netlist, and the bench reported one state twice. It now checks the stored side, so each state must hold the way it was asked.
 

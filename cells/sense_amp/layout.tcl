@@ -356,6 +356,9 @@ proc k {index} {
 set vss_spine [k 0]
 set vdd_spine [k 17]
 
+# u and ub pass the other's storage capacitor on a track outside the plates, nearer the edge than k 0
+set edge_x [expr {[k 0] - [u 0.15]}]
+
 # VSS rail along the top edge; its taps keep the diffusion spacing from the mux's taps above
 set vss_top [expr {$top_edge - [u 0.36]}]
 rail VSS $vss_top $rail_half
@@ -374,9 +377,9 @@ set tail_gate_y [dict get $rows d1]
 set quench_gate_y [dict get $rows u1]
 strap t1s [expr {$y - [u 1]}] [cx tail 0] [cx tail 4]
 strap t1 [expr {$y - [u 2]}] [cx tail 5] [k 14]
-strap y [expr {[edge quench bottom] + [u 0.21]}] [k 15] [cx quench 2]
+strap y [expr {[edge quench bottom] + [u 0.21]}] [cx quench 0] [cx quench 2]
 li_run quench 1 [expr {$tail_gate_y - [u 0.13]}]
-strap yb $tail_gate_y [cx quench 1] [k 16]
+strap yb $tail_gate_y [cx quench 1] [k 15]
 if {$quench_gate eq "VDD"} {
     strap VDD $quench_gate_y [u 7.16] $vdd_spine
 } else {
@@ -413,8 +416,8 @@ set rows [bars {bias_load loads} [dict create VSS [gx bias_load 0]]]
 strap VSS [dict get $rows u1] [k 0] [gx bias_load 0]
 strap VDD [expr {$y - [u 0.15]}] [cx bias_load 1] $vdd_spine
 strap nb [expr {$y - [u 0.55]}] [cx bias_load 0] [k 6]
-strap y [expr {$y - [u 0.95]}] [cx loads 2] [k 15]
-strap yb [expr {$y - [u 1.35]}] [cx loads 4] [k 16]
+strap y [expr {$y - [u 0.95]}] [cx loads 2] [k 16]
+strap yb [expr {$y - [u 1.35]}] [cx loads 4] [k 15]
 set z_y [expr {[edge loads bottom] - [u 0.105]}]
 li_run loads 0 [expr {$z_y - [u 0.13]}]
 li_run loads 6 [expr {$z_y - [u 0.13]}]
@@ -521,7 +524,7 @@ strap enb $near_y [gx enable_p 0] [k 11]
 strap PREB $far_y [u 1.5] [k 2]
 strap prebb $far_y [cx preb_p 1] [gx nor_p 1]
 strap u [expr {$bottom + [u 0.5]}] [cx resets 0] [cx resets 4]
-strap ub [expr {$bottom + [u 1]}] [cx resets 2] [k 4]
+strap ub [expr {$bottom + [u 1]}] [cx resets 2] [k 1]
 strap en [expr {$bottom + [u 0.5]}] [k 10] [cx enable_p 1]
 strap enb [expr {$bottom + [u 1.5]}] [cx nor_p 2] [k 11]
 strap en [expr {$y - [u 0.3]}] [k 10] [cx enable_n 1]
@@ -559,17 +562,17 @@ set y [expr {[edge tail2 bottom] - [u 1.55]}]
 segment pair2 nfet_01v8 2 [u 0.515] [expr {$y - [u 2]}] {
     zb {y 0.5 u1} t2 {yb 0.5 d1} z {yb 0.5 d1} t2 {y 0.5 u1} zb {y 0.5 u1} t2 {yb 0.5 d1} z {yb 0.5 d1} t2 {y 0.5 u1} zb
 }
-set rows [bars pair2 [dict create y [k 15] yb [k 16]]]
+set rows [bars pair2 [dict create y [k 16] yb [k 15]]]
 set y_gate_y [dict get $rows u1]
 set yb_gate_y [dict get $rows d1]
 strap zb [expr {$y - [u 0.4]}] [cx pair2 0] [cx pair2 8]
 strap z [expr {$y - [u 1]}] [k 3] [cx pair2 6]
 strap t2 [expr {$y - [u 1.6]}] [cx pair2 1] [cx pair2 7]
-strap y $y_gate_y [k 15] [k 15]
-strap yb $yb_gate_y [k 16] [k 16]
+strap y $y_gate_y [k 16] [k 16]
+strap yb $yb_gate_y [k 15] [k 15]
 track t2 [k 13] [expr {[edge tail2 top] - [u 1.2]}] [expr {$y - [u 1.6]}]
-track y [k 15] [expr {[edge quench bottom] + [u 0.21]}] $y_gate_y
-track yb [k 16] $tail_gate_y $yb_gate_y
+track y [k 16] [expr {[edge quench bottom] + [u 0.21]}] $y_gate_y
+track yb [k 15] $tail_gate_y $yb_gate_y
 track en [k 10] $tail_gate_y $tail2_gate_y
 
 # Third VSS rail, under the second-stage pair's DLB-side bar
@@ -608,8 +611,21 @@ shape li nb [expr {$nb_x - $licon / 2}] $gate_y(2) [expr {$nb_x + $licon / 2}] $
 foreach row $rows_y {
     strap VSS $row [k 0] [expr {$cap_right - [u 0.4]}]
 }
-strap nb $gate_y(2) [k 6] $nb_x
+strap nb $gate_y(0) [k 6] $nb_x
+
+# The bias diode and the lower gate lie under CC2 only, so nb gets two more straps under CC1 to load z
+# as much as zb
+foreach offset {1.3 -1.3} {
+    strap nb [expr {$gate_y(0) + [u $offset]}] [k 1] [k 12]
+}
 set last_row [lindex $rows_y end]
+
+# zb's track crosses the whole capacitor and z's does not. A metal1 VSS spine under it, broken only
+# for the nb strap, keeps the extra length from coupling to nb.
+set nb_gap [expr {$strap_half + [u 0.14]}]
+foreach {high low} [list [lindex $rows_y 0] [expr {$gate_y(0) + $nb_gap}] [expr {$gate_y(0) - $nb_gap}] $last_row] {
+    shape m1 VSS [expr {[k 14] - $strap_half}] $low [expr {[k 14] + $strap_half}] $high
+}
 
 # Bias diode in two fingers. The p-tap beside it, drawn with the latch, keeps the far end of the bias
 # capacitor within 15 um of a tap.
@@ -621,89 +637,120 @@ li_rail bias_diode 1 $last_row
 strap nb [expr {$y - [u 0.5]}] [cx bias_diode 0] [cx bias_diode 2]
 strap nb $diode_gate_y [k 6] [k 6]
 
-# Latch: tail, inputs from the capacitors' top plates, and the low-Vt cross-coupled NMOS
-set y [expr {[edge bias_diode bottom] - [u 1.55]}]
-set bottom [expr {$y - [u 4]}]
-# The inputs start 1 um in from the edge, which keeps MLT's source over the bias row's tap and the
-# cross pair on its tracks
-segment latch_in nfet_01v8 4 [expr {$left + [u 1]}] $bottom {
-    f {u 0.25 d1} xb {u 0.25 d1} f {ub 0.25 u1} xa {ub 0.25 u1} f {STB 0.15 d1} VSS
+# Latch, drawn mirror-symmetric about the cell's centre line: side a (qa, xa, ub's input) on the left,
+# side b on the right, the strobe devices on the centre line
+set centre [expr {$width / 2}]
+proc mirror {x} {
+    return [expr {$::width - $x}]
 }
-segment cross_a nfet_01v8_lvt 2 [after latch_in] $bottom {qa {qb 0.15 d1} xa}
-segment cross_b nfet_01v8_lvt 2 [after cross_a] $bottom {xb {qa 0.15 d1} qb}
-li_rail latch_in 5 $last_row
-set rows [bars {latch_in cross_a cross_b} [dict create u [k 1] ub [k 4]]]
+
+# NMOS: cross-coupled low-Vt pair at the edges, inputs from the capacitors' top plates, two-finger tail
+set bottom [expr {[edge bias_diode bottom] - [u 1.55] - [u 4]}]
+set x [u 0.595]
+segment cross_a nfet_01v8_lvt 2 $x $bottom {qa {qb 0.15 x} xa}
+segment latch_in_a nfet_01v8 4 [after cross_a] $bottom {xa {ub 0.25 u1} f {ub 0.25 u1} xa}
+segment latch_tail nfet_01v8 2 [after latch_in_a] $bottom {f {STB 0.15 d1} VSS {STB 0.15 d1} f}
+segment latch_in_b nfet_01v8 4 [after latch_tail] $bottom {xb {u 0.25 u1} f {u 0.25 u1} xb}
+segment cross_b nfet_01v8_lvt 2 [after latch_in_b] $bottom {xb {qa 0.15 x} qb}
+set rows [bars {cross_a latch_in_a latch_tail latch_in_b cross_b} [dict create ub [k 4] u [mirror [k 4]]]]
 set latch_down_y [dict get $rows d1]
 set latch_ub_y [dict get $rows u1]
-strap u $latch_down_y [k 1] [k 1]
-strap ub $latch_ub_y [k 4] [k 4]
-strap f [expr {$bottom + [u 3]}] [cx latch_in 0] [cx latch_in 4]
-strap qa [expr {$bottom + [u 0.3]}] [cx cross_a 0] [k 15]
-strap xb [expr {$bottom + [u 0.7]}] [cx latch_in 1] [cx cross_b 0]
-strap xa [expr {$bottom + [u 1.1]}] [cx latch_in 3] [cx cross_a 1]
-strap qb [expr {$bottom + [u 1.5]}] [k 11] [cx cross_b 1]
-strap STB $latch_down_y [gx latch_in 4] [k 9]
-strap qb $latch_down_y [gx cross_a 0] [k 11]
-strap qa $latch_down_y [gx cross_b 0] [k 15]
+strap xa [expr {$bottom + [u 0.5]}] [cx cross_a 1] [cx latch_in_a 2]
+strap xb [expr {$bottom + [u 0.5]}] [cx latch_in_b 0] [cx cross_b 0]
+strap f [expr {$bottom + [u 1.5]}] [cx latch_in_a 1] [cx latch_in_b 1]
 
-# MLT's source reaches the bias capacitor's last VSS row on metal1 as well as on li1, down to just
-# above the xa strap
-set tail_x [cx latch_in 5]
-shape m1 VSS [expr {$tail_x - $strap_half}] [expr {$bottom + [u 1.37]}] [expr {$tail_x + $strap_half}] $last_row
+# ub's track stops above the input row so that u can cross to its gate on metal1 along the row
+set ub_pad_y [expr {$latch_ub_y + [u 0.4]}]
+prim::paint_box li [expr {[k 4] - $licon / 2}] $latch_ub_y [expr {[k 4] + $licon / 2}] [expr {$ub_pad_y + [u 0.13]}]
+shape li ub [expr {[k 4] - $licon / 2}] $latch_ub_y [expr {[k 4] + $licon / 2}] [expr {$ub_pad_y + [u 0.13]}]
+strap ub $ub_pad_y [expr {[k 1] - [u 0.01]}] [k 4]
+strap u $latch_ub_y $edge_x [mirror [k 4]]
+
+# MLT's source reaches the bias capacitor's last VSS row on li1, and on metal1 down to just above u
+set tail_x [cx latch_tail 1]
+li_rail latch_tail 1 $last_row
+shape m1 VSS [expr {$tail_x - $strap_half}] [expr {$ub_pad_y - [u 0.13]}] [expr {$tail_x + $strap_half}] $last_row
 
 # P-tap of the bias diode row, on the li1 run of MLT's source
-set tap_x [cx latch_in 5]
+set tap_x $tail_x
 prim::paint_box psd [expr {$tap_x - $tap_half}] [edge bias_diode bottom] [expr {$tap_x + $tap_half}] [edge bias_diode top]
 prim::diff_contact psc [expr {$tap_x - $licon / 2}] [expr {[edge bias_diode bottom] + [u 0.12]}] [expr {$tap_x + $licon / 2}] [expr {[edge bias_diode top] - [u 0.12]}] y
 
-# Latch PMOS: cross-coupled low-Vt pair and the strobe resets, gates up, sources down to the rail
+# PMOS: cross-coupled low-Vt pair under the NMOS pair, each side's two strobe resets between them.
+# The reset of xa sits under the input's outer xa column, so that its drain rises to it on li1.
 set y [expr {$bottom - [u 1.55]}]
-segment reset_x pfet_01v8 0.42 $p_left [expr {$y - [u 0.42]}] {xa {STB 0.15 u1} VDD {STB 0.15 u1} xb}
-segment reset_q pfet_01v8 0.42 [after reset_x] [expr {$y - [u 0.42]}] {qa {STB 0.15 u1} VDD {STB 0.15 u1} qb}
-segment cross_p pfet_01v8_lvt 2 [edge cross_a left] [expr {$y - [u 2]}] {qa {qb 0.35 u1} VDD {qa 0.35 u1} qb}
-set rows [bars {reset_x reset_q cross_p} [dict create qb [gx cross_a 0] qa [gx cross_b 0] STB [k 9]]]
+segment cross_pa pfet_01v8_lvt 2 $x [expr {$y - [u 2]}] {qa {qb 0.35 u1} VDD}
+set reset_left [expr {[cx latch_in_a 2] + [u 0.145] - [u 1.15]}]
+segment reset_a pfet_01v8 0.42 $reset_left [expr {$y - [u 0.42]}] {qa {STB 0.15 u1} VDD {STB 0.15 u1} xa}
+segment reset_b pfet_01v8 0.42 [mirror [expr {$reset_left + [u 1.15]}]] [expr {$y - [u 0.42]}] {xb {STB 0.15 u1} VDD {STB 0.15 u1} qb}
+segment cross_pb pfet_01v8_lvt 2 [mirror [expr {$x + [u 0.92]}]] [expr {$y - [u 2]}] {VDD {qa 0.35 u1} qb}
+set qb_gate_x [u 1.3]
+set qa_gate_x [mirror $qb_gate_x]
+set rows [bars {cross_pa reset_a reset_b cross_pb} [dict create qb $qb_gate_x qa $qa_gate_x STB $centre]]
 set latch_up_y [dict get $rows u1]
 set latch_well [expr {$latch_up_y + [u 0.5]}]
-strap STB $latch_up_y [k 9] [k 9]
-strap qb $latch_up_y [k 11] [gx cross_a 0]
-strap qa $latch_up_y [gx cross_b 0] [k 15]
-strap qa [expr {$y - [u 0.5]}] [cx cross_p 0] [k 15]
-strap qb [expr {$y - [u 0.9]}] [k 11] [cx cross_p 2]
 
-# Supply rail of the latch well, and the jogs that bring qa, qb and xa to the left half. The strobe
-# resets' drains join them here: xb goes straight up to its strap in the latch.
-set vdd_b [expr {[edge cross_p bottom] - [u 0.435]}]
+# Each NMOS of the pair takes its gate from the PMOS gate bar below it
+foreach name {cross_a cross_b} net {qb qa} {
+    poly_run $net [expr {[gx $name 0] - $half_l}] $latch_up_y [expr {[gx $name 0] + $half_l}] $bottom
+}
+
+# Strobe: one li1 column on the centre line joins the two gate bars and runs on down between the
+# resets, where its track starts clear of the cross-coupling
+set stb_pad_y [expr {$y - [u 0.3]}]
+prim::paint_box li [expr {$centre - $licon / 2}] [expr {$stb_pad_y - [u 0.13]}] [expr {$centre + $licon / 2}] $latch_down_y
+shape li STB [expr {$centre - $licon / 2}] [expr {$stb_pad_y - [u 0.13]}] [expr {$centre + $licon / 2}] $latch_down_y
+strap STB $stb_pad_y $centre $centre
+
+# Drains of the pair, and xa and xb up to the inputs
+li_run cross_a 0 [edge cross_pa bottom]
+li_run cross_b 1 [edge cross_pb bottom]
+li_run reset_a 2 $bottom
+li_run reset_b 0 $bottom
+
+# The two halves of the cross-coupling swap rows at the centre: qa runs along the lower row on the
+# left and the upper one on the right, and qb the other way round. Only qa's short crossing is metal2.
+# The lower row's two pieces end equally far from the centre, since they run along the strobe's gate bar.
+set low_y [expr {$y + [u 0.8]}]
+set high_y [expr {$low_y + [u 0.4]}]
+set cross_left [u 3.55]
+set cross_turn [mirror $cross_left]
+set cross_right [expr {$cross_turn + [u 0.46]}]
+li_run reset_a 0 [expr {$low_y + [u 0.13]}]
+li_run reset_b 2 [expr {$low_y + [u 0.13]}]
+foreach gate_x [list $qb_gate_x $qa_gate_x] net {qb qa} {
+    prim::paint_box li [expr {$gate_x - $licon / 2}] $latch_up_y [expr {$gate_x + $licon / 2}] [expr {$high_y + [u 0.13]}]
+    shape li $net [expr {$gate_x - $licon / 2}] $latch_up_y [expr {$gate_x + $licon / 2}] [expr {$high_y + [u 0.13]}]
+}
+strap qa $low_y [cx cross_a 0] $cross_left
+track qa $cross_left $low_y $high_y
+shape m2 qa [expr {$cross_left - [u 0.16]}] [expr {$high_y - $strap_half}] [expr {$cross_right + [u 0.16]}] [expr {$high_y + $strap_half}]
+strap qa $high_y $cross_right $qa_gate_x
+strap qb $high_y $qb_gate_x $cross_turn
+shape m1 qb [expr {$cross_turn - $strap_half}] $low_y [expr {$cross_turn + $strap_half}] $high_y
+strap qb $low_y $cross_turn [cx cross_b 1]
+
+# Supply rail of the latch well and the strobe line
+set vdd_b [expr {[edge cross_pa bottom] - [u 0.435]}]
 rail VDD $vdd_b $rail_half
-foreach name {cross_p reset_x reset_q} {
+foreach name {cross_pa reset_a reset_b} {
     li_rail $name 1 $vdd_b
 }
-set qa_jog [expr {$vdd_b + [u 0.535]}]
-set qb_jog [expr {$qa_jog + [u 0.4]}]
-set xa_jog [expr {$qb_jog + [u 0.4]}]
-li_run reset_q 0 [expr {$qa_jog - [u 0.13]}]
-li_run reset_q 2 [expr {$qb_jog - [u 0.13]}]
-li_run reset_x 0 [expr {$xa_jog - [u 0.13]}]
-set xb_y [expr {[edge reset_x bottom] + [u 0.21]}]
-strap xb $xb_y [cx reset_x 2] [cx reset_x 2]
-strap xb [expr {[edge cross_a bottom] + [u 0.7]}] [cx reset_x 2] [cx latch_in 1]
-track xb [cx reset_x 2] $xb_y [expr {[edge cross_a bottom] + [u 0.7]}]
-strap xa $xa_jog [cx reset_x 0] [k 8]
-track xa [k 8] $xa_jog [expr {[edge cross_a bottom] + [u 1.1]}]
-
-# Strobe line
+li_rail cross_pb 0 $vdd_b
 set stb_y [expr {$vdd_b - [u 0.53]}]
 shape m1 STB 0 [expr {$stb_y - $strap_half}] $width [expr {$stb_y + $strap_half}]
 
 # Output stage: the inverters of qa and qb, the drivers of DOUT and doutb (two fingers each) and the
 # weak cross-coupled keepers. The rows hang from the same top, and the inverters' gates and the keepers'
-# gates run straight through, with their contacts between the rows.
-set out_left [u 0.635]
+# gates run straight through, with their contacts between the rows. The inverters and drivers mirror
+# about their own centre, left of the cell's to make room for the keepers.
+set out_left [u 1.26]
 set p_top [expr {$vdd_b - [u 0.435]}]
 segment inv_a pfet_01v8 2 $out_left [expr {$p_top - [u 2]}] {qan {qa 0.15 d1} VDD}
 segment out_p pfet_01v8 1 [after inv_a] [expr {$p_top - [u 1]}] {
     VDD {qa 0.15 d1} DOUT {qa 0.15 d1} VDD {qb 0.15 d1} doutb {qb 0.15 d1} VDD
 }
-segment inv_b pfet_01v8 2 [after out_p] [expr {$p_top - [u 2]}] {qbn {qb 0.15 d1} VDD}
+segment inv_b pfet_01v8 2 [after out_p] [expr {$p_top - [u 2]}] {VDD {qb 0.15 d1} qbn}
 segment keep_p pfet_01v8 0.42 [after inv_b] [expr {$p_top - [u 0.42]}] {DOUT {doutb 0.5 x} VDD {DOUT 0.5 x} doutb}
 set p_bottom [edge inv_a bottom]
 
@@ -713,10 +760,10 @@ segment inv_an nfet_01v8 0.5 [edge inv_a left] [expr {$n_top - [u 0.5]}] {qan {q
 segment out_n nfet_01v8 1 [edge out_p left] [expr {$n_top - [u 1]}] {
     VSS {qbn 0.15 u1} DOUT {qbn 0.15 u1} VSS {qan 0.15 u2} doutb {qan 0.15 u2} VSS
 }
-segment inv_bn nfet_01v8 0.5 [edge inv_b left] [expr {$n_top - [u 0.5]}] {qbn {qb 0.15 x} VSS}
+segment inv_bn nfet_01v8 0.5 [edge inv_b left] [expr {$n_top - [u 0.5]}] {VSS {qb 0.15 x} qbn}
 segment keep_n nfet_01v8 0.42 [edge keep_p left] [expr {$n_top - [u 0.42]}] {DOUT {doutb 0.5 x} VSS {DOUT 0.5 x} doutb}
 set qa_x [expr {([edge inv_a right] + [edge out_p left]) / 2}]
-set qb_x [k 11]
+set qb_x [expr {([edge out_p right] + [edge inv_b left]) / 2}]
 set rows [bars {inv_a out_p inv_b keep_p} [dict create qa $qa_x qb $qb_x]]
 set p_gate_y [dict get $rows d1]
 set rows [bars {inv_an out_n inv_bn keep_n}]
@@ -730,17 +777,17 @@ foreach index {0 1} net {doutb DOUT} {
 }
 gate_contact doutb [gx keep_p 0] $qan_gate_y
 gate_contact DOUT [gx keep_p 1] $p_gate_y
-foreach {name index} {inv_a 1 out_p 0 out_p 2 out_p 4 inv_b 1 keep_p 1} {
+foreach {name index} {inv_a 1 out_p 0 out_p 2 out_p 4 inv_b 0 keep_p 1} {
     li_rail $name $index $vdd_b
 }
-foreach {name index above} {inv_an 0 inv_a inv_bn 0 inv_b keep_n 0 keep_p keep_n 2 keep_p} {
+foreach {name index above} {inv_an 0 inv_a inv_bn 1 inv_b keep_n 0 keep_p keep_n 2 keep_p} {
     li_run $name $index [edge $above top]
 }
 set dout_y [expr {$p_top - [u 0.5]}]
 set doutb_y [expr {$p_top - [u 0.9]}]
 strap qa $p_gate_y $qa_x $qa_x
 strap qb $p_gate_y $qb_x $qb_x
-strap qbn $qbn_gate_y [gx out_n 0] [cx inv_bn 0]
+strap qbn $qbn_gate_y [gx out_n 0] [cx inv_bn 1]
 strap qan $qan_gate_y [cx out_n 3] [cx inv_an 0]
 strap doutb $qan_gate_y [gx keep_p 0] [cx keep_p 2]
 strap DOUT $p_gate_y [cx keep_p 0] [gx keep_p 1]
@@ -750,10 +797,19 @@ set n_middle [expr {[edge out_n bottom] + [u 0.5]}]
 strap DOUT $n_middle [cx out_n 1] [cx out_n 1]
 strap doutb $n_middle [cx out_n 3] [cx out_n 3]
 
+# qa and qb leave the latch on mirrored tracks and step over by the same distance to the inverters
+set jog_y [expr {$y - [u 1]}]
+set step [expr {$centre - ([edge inv_a left] + [edge inv_b right]) / 2}]
+foreach net {qa qb} x [list [expr {$qa_x + $step}] [expr {$qb_x + $step}]] out [list $qa_x $qb_x] {
+    track $net $x $low_y $jog_y
+    strap $net $jog_y $out $x
+    track $net $out $jog_y $p_gate_y
+}
+
 # Bottom VSS rail
 set vss_d [expr {[edge out_n bottom] - [u 0.435]}]
 rail VSS $vss_d $rail_half
-foreach {name index} {inv_an 1 out_n 0 out_n 2 out_n 4 inv_bn 1 keep_n 1} {
+foreach {name index} {inv_an 1 out_n 0 out_n 2 out_n 4 inv_bn 0 keep_n 1} {
     li_rail $name $index $vss_d
 }
 set bottom_edge [expr {$vss_d - [u 0.36]}]
@@ -773,7 +829,11 @@ proc storage_cap {name x0 y0 outer landing_x island_x} {
     set sign [expr {$outer eq "up" ? 1 : -1}]
     set end [expr {$outer eq "up" ? $y1 : $y0}]
     set inner [expr {$outer eq "up" ? $y0 : $y1}]
-    prim::paint_box m3 [expr {$x0 - [u 0.14]}] [expr {$inner - $sign * [u 0.14]}] [expr {$x1 + [u 0.14]}] [expr {$end + $sign * [u 0.5]}]
+
+    # The bottom plate reaches past the capacitor only in a tab at the landing, which keeps CC2's plate
+    # off the bias diode
+    prim::paint_box m3 [expr {$x0 - [u 0.14]}] [expr {$inner - $sign * [u 0.14]}] [expr {$x1 + [u 0.14]}] [expr {$end + $sign * [u 0.14]}]
+    prim::paint_box m3 [expr {$landing_x - [u 0.3]}] $end [expr {$landing_x + [u 0.3]}] [expr {$end + $sign * [u 0.5]}]
     prim::paint_box mimcap $x0 $y0 $x1 $y1
     prim::paint_box mimcc [expr {$x0 + [u 0.2]}] [expr {$y0 + [u 0.2]}] [expr {$x1 - [u 0.2]}] [expr {$y1 - [u 0.2]}]
     prim::paint_box m4 [expr {$x0 + [u 0.1]}] [expr {$y0 + [u 0.1]}] [expr {$x1 - [u 0.1]}] [expr {$y1 - [u 0.1]}]
@@ -791,9 +851,9 @@ set cap_x [expr {($width - [lindex $mim(CC1) 0]) / 2}]
 set upper_bottom [expr {$vss_c - [lindex $mim(CC1) 1]}]
 set lower_bottom [expr {$upper_bottom - [u 1.5] - [lindex $mim(CC2) 1]}]
 
-# The via2 pads are 0.28 um wide, so the ones beside the VSS spine and the ub track sit 10 nm off their tracks
-lassign [storage_cap CC1 $cap_x $upper_bottom up [expr {[k 3] - [u 0.01]}] [expr {[k 1] + [u 0.01]}]] z_landing u_island
-lassign [storage_cap CC2 $cap_x $lower_bottom down [k 14] [k 4]] zb_landing ub_island
+# The via2 pads are 0.28 um wide, so the ones with a track on either side sit 10 nm off their own
+lassign [storage_cap CC1 $cap_x $upper_bottom up [expr {[k 3] - [u 0.01]}] [expr {[k 4] + [u 0.01]}]] z_landing u_island
+lassign [storage_cap CC2 $cap_x $lower_bottom down [k 14] [expr {[k 1] - [u 0.01]}]] zb_landing ub_island
 
 # Data lines up to metal3 at the top edge, where the column mux's exits land on abutment
 set stub_bottom [expr {$top_edge - [u 0.8]}]
@@ -806,15 +866,25 @@ foreach x [list $dl_x $dlb_x] net {DL DLB} {
 track z [k 3] $z_y $z_landing
 track zb [k 14] $z_y $zb_landing
 track nb [k 6] $tail_gate_y $diode_gate_y
-track u [k 1] [expr {[edge resets bottom] + [u 0.5]}] $latch_down_y
-track ub [k 4] [expr {[edge resets bottom] + [u 1]}] [expr {min($latch_ub_y, $ub_island)}]
-track STB [k 9] $latch_down_y $stb_y
-track qb [k 11] [expr {[edge cross_a bottom] + [u 1.5]}] $qb_jog
-track qa [k 15] [expr {[edge cross_a bottom] + [u 0.3]}] $qa_jog
-strap qa $qa_jog $qa_x [k 15]
-strap qb $qb_jog [cx reset_q 2] [k 11]
-track qa $qa_x $qa_jog $p_gate_y
-track qb $qb_x $qb_jog $p_gate_y
+# u and ub each pass the other's capacitor on the edge track, outside the plates, and trade places
+# between the capacitors. Between the resets and the capacitors u runs beside z, and a VSS track keeps
+# it from nb.
+set ub_edge [expr {$vss_c + [u 0.6]}]
+set swap_high [expr {$upper_bottom - [u 0.55]}]
+set swap_low [expr {$swap_high - [u 0.5]}]
+track u [k 4] [expr {[edge resets bottom] + [u 0.5]}] $swap_low
+strap u $swap_low $edge_x [k 4]
+track u $edge_x $swap_low $latch_ub_y
+track ub [k 1] [expr {[edge resets bottom] + [u 1]}] $ub_edge
+strap ub $ub_edge $edge_x [k 1]
+track ub $edge_x $ub_edge $swap_high
+strap ub $swap_high $edge_x [expr {[k 1] - [u 0.01]}]
+track ub [expr {[k 1] - [u 0.01]}] $swap_high [expr {min($ub_pad_y, $ub_island)}]
+track VSS [k 5] [expr {[edge resets bottom] + [u 0.5]}] [expr {$u_island + [u 0.5]}] 0
+track VSS [k 5] [expr {$u_island - [u 0.5]}] [expr {$latch_ub_y + [u 0.3]}] 0
+track STB $centre $stb_pad_y $jog_y
+strap STB $jog_y [expr {$centre - $step}] $centre
+track STB [expr {$centre - $step}] $jog_y $stb_y
 track DOUT [cx out_p 1] [expr {$dout_y + [u 0.16]}] $bottom_edge 0
 track doutb [cx out_p 3] $doutb_y $n_middle
 prim::paint_box nwell 0 [expr {$p_bottom - [u 0.5]}] $width $latch_well
@@ -822,8 +892,16 @@ prim::paint_box nwell 0 [expr {$p_bottom - [u 0.5]}] $width $latch_well
 # ---- wells, wiring and ports
 
 prim::paint_box nwell 0 $well_middle $width $well_top
-track VSS $vss_spine [expr {$top_edge - [u 0.07]}] [expr {$bottom_edge + [u 0.07]}] 0
+
+# Below the second rail the VSS spine moves to k 2, since u and ub take the edge track. There it also
+# shields ub from z down to z's landing.
+track VSS $vss_spine [expr {$top_edge - [u 0.07]}] [expr {$vss_b - $rail_half}] 0
+track VSS [k 2] [expr {$vss_b + $rail_half}] [expr {$z_landing + [u 0.35]}] 0
+track VSS [k 2] [expr {$vss_c - [u 0.3]}] [expr {$bottom_edge + [u 0.07]}] 0
 track VDD $vdd_spine [expr {$top_edge - [u 0.07]}] [expr {$bottom_edge + [u 0.07]}] 0
+
+# A VDD strap mirrors the VSS spine across the latch
+track VDD [mirror [k 2]] [expr {$ub_pad_y + [u 0.4]}] [expr {$vdd_b - $rail_half}] 0
 check_nets
 connect
 
