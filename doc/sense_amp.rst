@@ -141,7 +141,7 @@ The figures are from ``signoff run signoff/periphery.toml`` on this session's wo
 
 The extraction costs the amplifier more than the prototypes suggested. On the first layout, with the study's latch, the slowest read took 1.2475 ns. Labelling every supply rail, shortening the latch's devices (cross-coupled pair at 0.15 um, input pair at 0.25 um) and widening the output drivers brought it to 0.9775 ns at 1.4 V, but with low-Vt output inverters the inverters tripped while both latch outputs were still falling together, and the first layout's unequal latch outputs (0.6 fF) then made seven 1.95 V points read wrong. Standard-Vt inverters and a mirror-symmetric latch fixed those, at 1.0225 ns. A strobe 50 ps earlier gave 0.9925 ns but 22 to 27 wrong samples of 80, and one 100 ps earlier read wrong again at 1.95 V.
 
-The mismatch misses come from the latch's starting point. In a failing sample at 125 C the latch's inputs are already 17 mV apart before the 10 uA step, because the reset pfets' charge injection when PREB rises and the second stage's settling differ between the sides, and the faster latch's own offset adds to it. The planted input-offset fault reads wrong in every sample, so it would be caught once the clean design passes.
+The mismatch misses come from the latch's starting point. With no mismatch at tt, 1.4 V, 125 C the latch's inputs are already 7.3 mV apart before the 10 uA step, and 17 mV in a failing sample, because PREB's rising edge reaches the two sides unequally through the reset pfets and the layout (0.37 fF to ub and 1.22 fF to z after extraction, none to u and zb). Adding the missing coupling in the extracted netlist cut the wrong samples only from 24 to 18, so the faster latch's own offset (its cross-coupled pair is 2/0.15 um low-Vt) is the larger part. The planted input-offset fault reads wrong in every sample, so it would be caught once the clean design passes.
 
 The droop miss is set by the mux. At sf, 1.4 V, -40 C its read pfet works near its threshold, so the bitline follows the data line about twenty times over. After extraction the data line falls 83 mV below VDD there, 8.5 mV of it already at rest from the amplifier's bias current through the cell's supply to its one simulated VDD node, and the loads' contact cuts add the rest. The first layout's data line fell 76 mV and its bitline 315 mV.
 

@@ -282,6 +282,14 @@ case "a row expects one value per corner and point, a drawn or sampled row one" 
     expect {[datasheet::expected_count $periphery [row_named $periphery precharge_hand_ratio]] == 1}
 }
 
+case "a mismatch row without a statistic holds a value for every sample of every point, with one a value a point" {
+    set config [dict create benches {sense_mc} corners {tt ss ff}]
+    set row [dict create figure sense_mc.errors samples 40 corners {tt} at [dict create vdd {1.4} temp {-40 125}]]
+    expect {[datasheet::expected_count $config $row] == 80} [datasheet::expected_count $config $row]
+    dict set row statistic {"mean"}
+    expect {[datasheet::expected_count $config $row] == 1} [datasheet::expected_count $config $row]
+}
+
 case "a row whose figure names no bench or cell of its configuration is not built" {
     foreach {config name built} [list $bitcell read_snm 1 $bitcell area 1 $periphery precharge_ns 1 $periphery precharge_hand_ratio 1 \
             $periphery mux_ron 0 $periphery sense_mismatch 0 $periphery quench_saving 0] {

@@ -260,7 +260,11 @@ proc datasheet::read_config {tree name} {
 # every corner and combination of its points
 proc datasheet::expected_count {config row} {
     set bench [lindex [split [dict get $row figure] .] 0]
-    if {$bench ni [dict get $config benches] || [dict exists $row samples]} {
+    if {$bench ni [dict get $config benches]} {
+        return 1
+    }
+    # a statistic gives one value a point; without one, every mismatch sample is a value
+    if {[dict exists $row samples] && [dict exists $row statistic]} {
         return 1
     }
     set count [llength [expr {[dict exists $row corners] ? [dict get $row corners] : [dict get $config corners]}]]
@@ -268,6 +272,9 @@ proc datasheet::expected_count {config row} {
         dict for {key values} [dict get $row at] {
             set count [expr {$count * [llength $values]}]
         }
+    }
+    if {[dict exists $row samples]} {
+        set count [expr {$count * [dict get $row samples]}]
     }
     return $count
 }
