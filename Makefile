@@ -379,7 +379,7 @@ $(MUX_CELL_BENCHES:%=$(BUILD)/benches/%_full.spice): $(BUILD)/benches/%_full.spi
 $(MUX_CELL_BENCHES:%=$(BUILD)/benches/%.spice): $(BUILD)/benches/%.spice: benches/%.sch $(MUX_SOURCES) $(CELL_SOURCES) $(BITCELL_PARAMS)
 	@$(call NETLIST,source $(MUX_PARAMS); source $(BITCELL_PARAMS); set bench_form ci,$(MUX_SUBCKT))
 
-# ---- sense amplifier: one a mux group, and the comparison variant without quenchers (schematic only)
+# ---- sense amplifier: one per mux group, and the comparison variant with its quenchers held off (never placed)
 
 SENSE_PARAMS ?= cells/sense_amp/params.tcl
 SENSE_SUBCKT := ^\.subckt sense_amp DL DLB PREB SAE STB DOUT VDD VSS$$

@@ -113,6 +113,20 @@ proc controls {} {
     source vsource vstb -700 -700 stb GND "pwl(0 0 \\\{t_strobe\\\} 0 \\\{t_strobe + edge\\\} \\\{vdd\\\})"
 }
 
+# Two amplifiers with 25 fF on each data line, 10 uA pulled from DL of a and from DLB of b
+proc delay_pair {} {
+    amplifier sense_amp xsense_a -600 -200 dl_a dlb_a dout_a
+    capacitor cdl_a -900 -300 dl_a "\\\{line_load\\\}"
+    capacitor cdlb_a -840 -300 dlb_a "\\\{line_load\\\}"
+    source isource isig_a -780 -300 dl_a GND "pwl(0 0 \\\{t_step\\\} 0 \\\{t_step + edge\\\} \\\{isig\\\})"
+    capacitor cdout_a -400 -300 dout_a "\\\{dout_load\\\}"
+    amplifier sense_amp xsense_b -100 -200 dl_b dlb_b dout_b
+    capacitor cdl_b -400 -100 dl_b "\\\{line_load\\\}"
+    capacitor cdlb_b -340 -100 dlb_b "\\\{line_load\\\}"
+    source isource isig_b -280 -100 dlb_b GND "pwl(0 0 \\\{t_step\\\} 0 \\\{t_step + edge\\\} \\\{isig\\\})"
+    capacitor cdout_b 100 -300 dout_b "\\\{dout_load\\\}"
+}
+
 set timing ".param t_rest=0.5n t_ready=1.5n t_step=3n t_strobe=3.5n edge=20p isig=10u line_load=25f dout_load=5f
 .csparam supply=\\{vdd\\}
 .csparam t_step=\\{t_step\\}
@@ -136,16 +150,7 @@ source vsource vselb -500 -700 selb GND "pwl(0 \\\{vdd\\\} \\\{t_ready\\\} \\\{v
 source vsource vwl -400 -700 wl GND "pwl(0 0 \\\{t_step\\\} 0 \\\{t_step + edge\\\} \\\{vdd\\\})"
 
 # cases a and b
-amplifier sense_amp xsense_a -600 -200 dl_a dlb_a dout_a
-capacitor cdl_a -900 -300 dl_a "\\\{line_load\\\}"
-capacitor cdlb_a -840 -300 dlb_a "\\\{line_load\\\}"
-source isource isig_a -780 -300 dl_a GND "pwl(0 0 \\\{t_step\\\} 0 \\\{t_step + edge\\\} \\\{isig\\\})"
-capacitor cdout_a -400 -300 dout_a "\\\{dout_load\\\}"
-amplifier sense_amp xsense_b -100 -200 dl_b dlb_b dout_b
-capacitor cdl_b -400 -100 dl_b "\\\{line_load\\\}"
-capacitor cdlb_b -340 -100 dlb_b "\\\{line_load\\\}"
-source isource isig_b -280 -100 dlb_b GND "pwl(0 0 \\\{t_step\\\} 0 \\\{t_step + edge\\\} \\\{isig\\\})"
-capacitor cdout_b 100 -300 dout_b "\\\{dout_load\\\}"
+delay_pair
 
 # cases droop and written
 foreach case {droop written} x {-600 400} pulled {bl_droop blb_written} {
@@ -215,16 +220,7 @@ start "Sense amplifier mismatch: one sample of two amplifiers, with the timing o
 amplifier a and DLB of amplifier b from 3.0 ns, and DOUT is sampled 1.0 ns later. errors counts the amplifiers whose DOUT is on the
 wrong side of half VDD. DOUT starts at the value opposite to the read."
 controls
-amplifier sense_amp xsense_a -600 -200 dl_a dlb_a dout_a
-capacitor cdl_a -900 -300 dl_a "\\\{line_load\\\}"
-capacitor cdlb_a -840 -300 dlb_a "\\\{line_load\\\}"
-source isource isig_a -780 -300 dl_a GND "pwl(0 0 \\\{t_step\\\} 0 \\\{t_step + edge\\\} \\\{isig\\\})"
-capacitor cdout_a -400 -300 dout_a "\\\{dout_load\\\}"
-amplifier sense_amp xsense_b -100 -200 dl_b dlb_b dout_b
-capacitor cdl_b -400 -100 dl_b "\\\{line_load\\\}"
-capacitor cdlb_b -340 -100 dlb_b "\\\{line_load\\\}"
-source isource isig_b -280 -100 dlb_b GND "pwl(0 0 \\\{t_step\\\} 0 \\\{t_step + edge\\\} \\\{isig\\\})"
-capacitor cdout_b 100 -300 dout_b "\\\{dout_load\\\}"
+delay_pair
 code setup -1000 1000 "$timing
 .ic v(dout_a)=\\{vdd\\} v(dout_b)=0
 .csparam stop_time=\\{t_step + 1.1n\\}"
