@@ -1347,7 +1347,7 @@ percent of the variant's charge, as the bench's post script prints it."
             append least_text " A negative reduction means that the amplifier with quenchers draws more than the variant."
         }
         lappend text "" $least_text
-        lappend text "" "The paper's own figures are given below in mW. They are for a whole SRAM in TSMC 0.25 um with the word\
+        lappend text "" "The paper's own figures are given below in mW. They are for a whole SRAM in the paper's 0.25 um process with the word\
 line at 200 MHz, so only the reduction column compares with ours. They are copied as printed, and the TT row's averages\
 (73.76 and 1.06 mW) do not give its printed reduction of 17.22 %."
         lappend text "" [dict get $quench paper]
